@@ -1,0 +1,36 @@
+Disabled current
+
+.include spice/hb_core.sp
+.include spice/hubeam.sp
+.include benches/pins.sp
+
+* supplies; VDD drops to 0 V late in the run while VLED stays
+Vdd vdd 0 pwl(0 {vdd} 20u {vdd} 21u 0)
+Vled vled 0 {vled}
+
+* code 63, high range, following VDD; EN low; OUT at 3.6 V through 1 ohm
+Vd5s d5s 0 pwl(0 {vdd} 20u {vdd} 21u 0)
+Vd4s d4s 0 pwl(0 {vdd} 20u {vdd} 21u 0)
+Vd3s d3s 0 pwl(0 {vdd} 20u {vdd} 21u 0)
+Vd2s d2s 0 pwl(0 {vdd} 20u {vdd} 21u 0)
+Vd1s d1s 0 pwl(0 {vdd} 20u {vdd} 21u 0)
+Vd0s d0s 0 pwl(0 {vdd} 20u {vdd} 21u 0)
+Vrngs rngs 0 pwl(0 {vdd} 20u {vdd} 21u 0)
+Vens ens 0 0
+Vout outs 0 3.6
+Rout outs out 1
+
+.tran 5n 30u 0 100n
+
+.control
+set num_threads=1
+run
+write disabled.raw
+let ioff = abs(i(Vdd)) + abs(i(Vled)) + abs(i(Vout))
+meas tran ioff_a avg ioff from=15u to=20u
+meas tran vcg1_off avg v(xdut.xtop.vcg1) from=28u to=30u
+let ioff_ua = ioff_a*1e6
+echo "cascode gate with VDD at 0 V: $&vcg1_off V"
+echo "ioff_ua = $&ioff_ua"
+.endc
+.end

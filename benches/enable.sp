@@ -1,0 +1,28 @@
+Enable edges into the LED
+
+.include spice/hb_core.sp
+.include spice/hubeam.sp
+.include benches/pins.sp
+.include benches/led.sp
+.include benches/enable_pins.sp
+
+* supplies, the LED battery apart from the chip's VLED pin
+Vdd vdd 0 {vdd}
+Vled vled 0 {vled}
+Vbat bat 0 {vled}
+Xled bat out led_ppg
+
+.tran 0.5n {tstop} 0 2n
+
+.control
+set num_threads=1
+run
+write enable.raw
+let iled = i(v.xled.vlight)
+let en = v(en)
+set wr_singlescale
+set wr_vecnames
+wrdata enable.txt iled en
+echo "written enable.txt and enable.raw"
+.endc
+.end

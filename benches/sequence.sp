@@ -1,0 +1,30 @@
+Pulse sequence of the whole circuit
+
+.include spice/hb_core.sp
+.include spice/hubeam.sp
+.include benches/pins.sp
+.include benches/led.sp
+.include benches/sequence_pins.sp
+
+* supplies, the LED battery apart from the chip's VLED pin
+Vdd vdd 0 {vdd}
+Vled vled 0 {vled}
+Vbat bat 0 {vled}
+Xled bat kled led_ppg
+Vcath kled out 0
+
+.tran 0.5n {tstop} 0 2n
+
+.control
+set num_threads=1
+save v(en) i(v.xled.vlight) i(Vcath)
+run
+let iled = i(v.xled.vlight)
+let iout = i(Vcath)
+let en = v(en)
+set wr_singlescale
+set wr_vecnames
+wrdata sequence.txt iled iout en
+echo "written sequence.txt"
+.endc
+.end

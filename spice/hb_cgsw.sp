@@ -1,0 +1,176 @@
+* Hubeam cascode-gate switch
+
+.subckt hb_cgsw VLED VDD VSS ENI RNGI VCG VCG1 VCG2 SENSE SENSEB VCGF VBNC VBPD VDDOK BIASEN VMID
+
+* hold while disabled or VDD low
+XPH1  hold  ENI   VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XPH2  hold  VDDOK VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XNH1  hold  ENI   nhold VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XNH2  nhold VDDOK VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPE1  enoff ENI   VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XNE1  enoff ENI   VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+
+* delayed hold
+* CASON falls about 5 ns after SENSE, so the EA sense input is back on VY before the gates move.
+XPW1  holdn hold  VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XNW1  holdn hold  VSS   VSS sg13_lv_nmos w=0.5u l=4u ng=1 m=1
+XCW1  holdn VSS   cap_cmim w=8u l=8u m=1
+XPW2  holdd holdn VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XNW2  holdd holdn VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+
+* CASON timer
+XPT1  t1    t1g   VDD   VDD sg13_lv_pmos w=4u l=4u ng=1 m=1    ; 1.25 uA from the IREF copy
+XGT1  t1g   holdn VBPD  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1  ; gate switching, a switched drain kicks above VDD
+XHT1  t1g   hold  VBPD  VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XUT1  t1g   holdn VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XDT1  t1    hold  t1d   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMT1  t1d   VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1     ; 5 uA discharge keeps the bias on about 90 ns after EN falls
+XRT1  t1    biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XCT1  t1    VSS   cap_cmim w=19u l=19u m=1                      ; 0.55 pF
+XPC1  t1b   t1    VDD   VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
+XNC1  t1b   t1    VSS   VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+
+* bias enable
+* BIASEN holds the bias on while T1 discharges, about 90 ns after EN falls, which covers the gate fall.
+XPB1  BIASEN enoff VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XPB2  BIASEN t1b  VDD   VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XNB1  BIASEN enoff nbias VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XNB2  nbias t1b   VSS   VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XPB3  biasenb BIASEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XNB3  biasenb BIASEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+
+* CASON
+XPO1  con1  t1b   VDD   VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XPO2  cason holdd con1  VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XNO1  cason t1b   VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XNO2  cason holdd VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPO3  casonb cason VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XNO3  casonb cason VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+
+* SENSE timer, starts at CASON
+XPT2  t2    t2g   VDD   VDD sg13_lv_pmos w=4u l=4u ng=1 m=1
+XGT2  t2g   cason VBPD  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XHT2  t2g   casonb VBPD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XUT2  t2g   cason VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XRT2  t2    hold  VSS   VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XCT2  t2    VSS   cap_cmim w=17.5u l=17.5u m=1                  ; 0.46 pF
+XPS1  t2b   t2    VDD   VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
+XNS1  t2b   t2    VSS   VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+
+* SENSE outputs
+XPS2  sns1  t2b   VDD   VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XPS3  SENSE hold  sns1  VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XNS2  SENSE t2b   VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XNS3  SENSE hold  VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPS4  SENSEB SENSE VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XNS4  SENSEB SENSE VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+
+* slice 2 select
+XPR1  off2  cason VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XPR2  off2  RNGI  VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XNR1  off2  cason nsel  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XNR2  nsel  RNGI  VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPR3  on2   off2  VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XNR3  on2   off2  VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+
+* park clamp enables
+XPP1  pdn1  casonb VDD  VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XPP2  pdn1  BIASEN VDD  VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XNP1  pdn1  casonb npd1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XNP2  npd1  BIASEN VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPP3  pd1   pdn1  VDD   VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XNP3  pd1   pdn1  VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPP4  pdn2  off2  VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XPP5  pdn2  BIASEN VDD  VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XNP4  pdn2  off2  npd2  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XNP5  npd2  BIASEN VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPP6  pd2   pdn2  VDD   VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XNP6  pd2   pdn2  VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+
+* VMID rail
+* VMID follows VDD while VDD is up and a third of VLED while it is down, so the hv devices keep their gate-drain voltage under 3 V in either supply order.
+XVS   VMID  vsg   VDD   VMID sg13_lv_pmos w=2u l=0.13u ng=1 m=1  ; wells on VMID, so nothing conducts into a dead VDD
+XVH   VMID  VDD   vmh   VMID sg13_lv_pmos w=1u l=0.13u ng=1 m=1  ; passes the stack only while VDD is down
+XVI1  vsg   VDD   VMID  VMID sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XVI2  vsg   VDD   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XVP1  vm1   vm1   VLED  VLED sg13_hv_pmos w=0.5u l=1u ng=1 m=1  ; nA diode stack, six over three, never loaded
+XVP2  vm2   vm2   vm1   vm1  sg13_hv_pmos w=0.5u l=1u ng=1 m=1
+XVP3  vm3   vm3   vm2   vm2  sg13_hv_pmos w=0.5u l=1u ng=1 m=1
+XVP4  vm4   vm4   vm3   vm3  sg13_hv_pmos w=0.5u l=1u ng=1 m=1
+XVP5  vm5   vm5   vm4   vm4  sg13_hv_pmos w=0.5u l=1u ng=1 m=1
+XVP6  vmh   vmh   vm5   vm5  sg13_hv_pmos w=0.5u l=1u ng=1 m=1
+XVN1  vmh   vmh   vm6   VSS  sg13_hv_nmos w=0.5u l=1u ng=1 m=1
+XVN2  vm6   vm6   vm7   VSS  sg13_hv_nmos w=0.5u l=1u ng=1 m=1
+XVN3  vm7   vm7   VSS   VSS  sg13_hv_nmos w=0.5u l=1u ng=1 m=1
+XVC1  VLED  vmh   cap_cmim w=15u l=15u m=1                      ; capacitive divider follows VLED ramps
+XVC2  vmh   VSS   cap_cmim w=21u l=21u m=1
+
+* follower level shift
+XMS   VCGF  VCGF  VCG   VSS sg13_hv_nmos w=50u l=0.6u ng=5 m=1  ; 0.5 uA/um at 25 uA
+
+* follower gate keeper
+* VCGF is held one diode below VMID while disabled, otherwise the followers see all of VLED across gate and drain.
+XFM   VMID  VMID  VCGF  VSS  sg13_hv_nmos w=5u l=0.6u ng=1 m=1  ; reverse biased while enabled
+
+* slice 1 level shifter
+XLS1  ls1   ls1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=1    ; rail about 1 V below VLED at 5 uA
+XLC1  ls1   VMID  lsc1  VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1  ; gate on VMID bounds VGD and the lv drain
+XLE1  lsc1  cason lsn1  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XLN1  lsn1  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1     ; 5 uA
+XLB1  lb1   lb1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=1
+XLD1  lb1   VMID  lbc1  VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1
+XLF1  lbc1  casonb lbn1  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XLM1  lbn1  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1
+XLU1  ls1   lb1   VLED  VLED sg13_hv_pmos w=0.5u l=4u ng=1 m=1  ; holds the slew source off before CASON; weak, a strong one stalls the DC solution
+
+* slice 1 gate drive
+XPF1  fs1   ls1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=7    ; 35 uA slew current sets the gate rise
+XFC1  fd1   VMID  fs1   VLED sg13_hv_pmos w=14u l=0.6u ng=2 m=1 ; gate on VMID keeps the slew source's VGD under 3 V
+XMF1  fd1   VCGF  VCG1  VSS sg13_hv_nmos w=16u l=0.6u ng=2 m=1  ; narrower than the level shift, offsets its larger VDS
+XBC1  VCG1  cason bn1   VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=1
+XBN1  bn1   VBNC  VSS   VSS sg13_lv_nmos w=4u l=8u ng=1 m=1     ; 10 uA follower bias
+
+* slice 1 park
+XPD1  np1   pd1   VSS   VSS sg13_hv_nmos w=20u l=0.6u ng=2 m=1
+XPK1  VCG1  VCG1  np1   VSS sg13_hv_nmos w=200u l=0.6u ng=10 m=1 ; cascode fingers, a tenth of its width
+XPU1  pu1   lb1   VLED  VLED sg13_hv_pmos w=2u l=2.5u ng=1 m=1  ; 2 uA into the clamp, the cascode then leaks 20 uA
+XUC1  VCG1  VMID  pu1   VLED sg13_hv_pmos w=2u l=0.6u ng=1 m=1
+XHP11 hp11  hp11  VLED  VLED sg13_hv_pmos w=0.5u l=2u ng=1 m=1  ; VLED-only hold near 0.28 VLED, five diodes over two
+XHP12 hp12  hp12  hp11  hp11 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XHP13 hp13  hp13  hp12  hp12 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XHP14 hp14  hp14  hp13  hp13 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XHP15 VCG1  VCG1  hp14  hp14 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XHN11 VCG1  VCG1  hn1   VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+XHN12 hn1   hn1   VSS   VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+
+* slice 2 level shifter
+XLS2  ls2   ls2   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=1
+XLC2  ls2   VMID  lsc2  VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1
+XLE2  lsc2  on2   lsn2  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XLN2  lsn2  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1
+XLB2  lb2   lb2   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=1
+XLD2  lb2   VMID  lbc2  VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1
+XLF2  lbc2  off2  lbn2  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XLM2  lbn2  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1
+XLU2  ls2   lb2   VLED  VLED sg13_hv_pmos w=0.5u l=4u ng=1 m=1
+
+* slice 2 gate drive
+XPF2  fs2   ls2   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=7
+XFC2  fd2   VMID  fs2   VLED sg13_hv_pmos w=14u l=0.6u ng=2 m=1
+XMF2  fd2   VCGF  VCG2  VSS sg13_hv_nmos w=16u l=0.6u ng=2 m=1
+XBC2  VCG2  on2   bn2   VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=1
+XBN2  bn2   VBNC  VSS   VSS sg13_lv_nmos w=4u l=8u ng=1 m=1
+
+* slice 2 park
+XPD2  np2   pd2   VSS   VSS sg13_hv_nmos w=20u l=0.6u ng=2 m=1
+XPK2  VCG2  VCG2  np2   VSS sg13_hv_nmos w=200u l=0.6u ng=10 m=1
+XPU2  pu2   lb2   VLED  VLED sg13_hv_pmos w=2u l=2.5u ng=1 m=1
+XUC2  VCG2  VMID  pu2   VLED sg13_hv_pmos w=2u l=0.6u ng=1 m=1
+XHP21 hp21  hp21  VLED  VLED sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XHP22 hp22  hp22  hp21  hp21 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XHP23 hp23  hp23  hp22  hp22 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XHP24 hp24  hp24  hp23  hp23 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XHP25 VCG2  VCG2  hp24  hp24 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
+XHN21 VCG2  VCG2  hn2   VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+XHN22 hn2   hn2   VSS   VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+.ends

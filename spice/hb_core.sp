@@ -1,0 +1,22 @@
+* Output core
+
+.subckt hb_core VDD VSS R OUT X VCG1 VCG2 VY ENI ENB RNGI RNGB SENSE SENSEB ZERO IBEA GA G
+* error amplifier
+XEA VDD VSS R INN GA IBEA ENI ENB ZERO SENSE SENSEB hb_ea
+
+* sense input: VY before SENSE, then X
+XNY VY SENSEB INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XPY VY SENSE INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XNX X SENSE INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XPX X SENSEB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
+* damping between the amplifier inputs
+XRD R INN VSS rppd w=0.5u l=77u b=0                             ; about 40 kohm, carries no current once R = INN
+
+* reference device
+XMR R G VSS VSS sg13_lv_nmos w=8u l=1u ng=2                    ; one output unit
+
+* slices
+XS1 OUT X G VCG1 ENI ENB VDD VSS hb_slice
+XS2 OUT X G VCG2 RNGI RNGB VDD VSS hb_slice
+.ends
