@@ -4,6 +4,8 @@ Disabled current
 .include spice/hubeam.sp
 .include benches/pins.sp
 
+Xdut vdd vled 0 iref en rng d5 d4 d3 d2 d1 d0 out hubeam
+
 * supplies; VDD drops to 0 V late in the run while VLED stays
 Vdd vdd 0 pwl(0 {vdd} 20u {vdd} 21u 0)
 Vled vled 0 {vled}
@@ -20,15 +22,17 @@ Vens ens 0 0
 Vout outs 0 3.6
 Rout outs out 1
 
-.tran 5n 30u 0 100n
+* The step is capped at 5 ns because a longer one can jump a timer edge inside hb_cgsw, and
+* ngspice's Newton, with no voltage limiting in the MOS model, then diverges.
+.tran 5n 30u 0 5n
 
 .control
 set num_threads=1
 run
 write disabled.raw
 let ioff = abs(i(Vdd)) + abs(i(Vled)) + abs(i(Vout))
-meas tran ioff_a avg ioff from=15u to=20u
-meas tran vcg1_off avg v(xdut.xtop.vcg1) from=28u to=30u
+meas tran ioff_a avg ioff from=15u to=20u > /dev/null
+meas tran vcg1_off avg v(xdut.xtop.vcg1) from=28u to=30u > /dev/null
 let ioff_ua = ioff_a*1e6
 echo "cascode gate with VDD at 0 V: $&vcg1_off V"
 echo "ioff_ua = $&ioff_ua"

@@ -3,6 +3,8 @@ Linearity over all codes
 .include spice/hb_core.sp
 .include spice/hubeam.sp
 .include benches/pins.sp
+
+Xdut vdd vled 0 iref en rng d5 d4 d3 d2 d1 d0 out hubeam
 .include benches/linearity_pins.sp
 
 * supplies
@@ -16,8 +18,11 @@ Rout outs out 1
 * staircase timing, read back by the control block
 Vtstart tstart 0 {tstart}
 Vdwell dwell 0 {dwell}
+Vrecover recover 0 {recover}
 
-.tran 1n {tstop} 0 10n
+* The step is capped at 5 ns because a longer one can jump a timer edge inside hb_cgsw, and
+* ngspice's Newton, with no voltage limiting in the MOS model, then diverges.
+.tran 1n {tstop} 0 5n
 
 .control
 set num_threads=1
@@ -25,21 +30,22 @@ run
 let iout = -i(Vout)
 let t0 = v(tstart)[0]
 let dw = v(dwell)[0]
+let rec = v(recover)[0]
 
 * mean current over the last 50 ns of each step
 echo "code ilo ihi" > linearity.txt
-let step = 0
-while step < 64
-  let lo_end = t0 + (64 - step)*dw - 1n
+let code = 0
+while code < 64
+  let lo_end = t0 + (64 - code)*dw - 1n
   let lo_begin = lo_end - 50n
-  let hi_end = t0 + (129 - step)*dw - 1n
+  let hi_end = t0 + (128 - code)*dw + rec - 1n
   let hi_begin = hi_end - 50n
   meas tran ilo avg iout from=$&lo_begin to=$&lo_end > /dev/null
   meas tran ihi avg iout from=$&hi_begin to=$&hi_end > /dev/null
-  echo "$&step $&ilo $&ihi" >> linearity.txt
+  echo "$&code $&ilo $&ihi" >> linearity.txt
   let ilo = 0
   let ihi = 0
-  let step = step + 1
+  let code = code + 1
 end
 echo "written linearity.txt"
 .endc

@@ -16,4 +16,3 @@ Rd0 d0s d0 50
 Rrg rngs rng 50
 Ren ens en 50
 
-Xdut vdd vled 0 iref en rng d5 d4 d3 d2 d1 d0 out hubeam

@@ -8,16 +8,17 @@ Loop stability
 Vdd vdd 0 {vdd}
 Vled vled 0 {vled}
 
-* code, range and OUT set by alter
-Vd5s d5s 0 0
-Vd4s d4s 0 0
-Vd3s d3s 0 0
-Vd2s d2s 0 0
-Vd1s d1s 0 0
-Vd0s d0s 0 {vdd}
-Vrngs rngs 0 0
+* code, range and OUT set by parameters
+.param b5=0 b4=0 b3=0 b2=0 b1=0 b0=1 hi=0 vo=0.6
+Vd5s d5s 0 {vdd*b5}
+Vd4s d4s 0 {vdd*b4}
+Vd3s d3s 0 {vdd*b3}
+Vd2s d2s 0 {vdd*b2}
+Vd1s d1s 0 {vdd*b1}
+Vd0s d0s 0 {vdd*b0}
+Vrngs rngs 0 {vdd*hi}
 Vens ens 0 {vdd}
-Vout outs 0 0.6
+Vout outs 0 {vo}
 Rout outs out 1
 
 * loop opened at the amplifier output: voltage and current injection
@@ -27,36 +28,34 @@ Xopen vdd vled 0 iref en rng d5 d4 d3 d2 d1 d0 out ga g hubeam_open
 
 .control
 set num_threads=1
-op
-let vddv = v(vdd)
-set vddn = "$&vddv"
+set wr_singlescale
+set wr_vecnames
+
 
 * code 1 and 63, both ranges, OUT 0.6 and 3.3 V
 foreach code 1 63
-  foreach range lo hi
-    foreach vout 0v6 3v3
-      let lv5 = $vddn*(floor($code/32) - 2*floor($code/64))
-      let lv4 = $vddn*(floor($code/16) - 2*floor($code/32))
-      let lv3 = $vddn*(floor($code/8) - 2*floor($code/16))
-      let lv2 = $vddn*(floor($code/4) - 2*floor($code/8))
-      let lv1 = $vddn*(floor($code/2) - 2*floor($code/4))
-      let lv0 = $vddn*($code - 2*floor($code/2))
-      alter Vd5s dc = lv5
-      alter Vd4s dc = lv4
-      alter Vd3s dc = lv3
-      alter Vd2s dc = lv2
-      alter Vd1s dc = lv1
-      alter Vd0s dc = lv0
-      if $range eq hi
-        alter Vrngs dc = $vddn
+  foreach hi 0 1
+    foreach vout 0.6 3.3
+      if $code = 63
+        alterparam b5=1
+        alterparam b4=1
+        alterparam b3=1
+        alterparam b2=1
+        alterparam b1=1
       else
-        alter Vrngs dc = 0
+        alterparam b5=0
+        alterparam b4=0
+        alterparam b3=0
+        alterparam b2=0
+        alterparam b1=0
       end
-      if $vout eq 3v3
-        alter Vout dc = 3.3
-      else
-        alter Vout dc = 0.6
-      end
+      alterparam hi=$hi
+      alterparam vo=$vout
+      reset
+
+      * Find the DC solution by a 2 us power-up from zero, in steps of at most 5 ns. Newton,
+      * gmin stepping and source stepping do not find it, and reset clears this setting.
+      optran 0 0 0 5n 2u 0
 
       * voltage injection
       alter @Vinj[acmag] = 1
@@ -76,10 +75,8 @@ foreach code 1 63
       let tl = (tv*ti - 1)/(tv + ti + 2)
       let tre = real(tl)
       let tim = imag(tl)
-      set wr_singlescale
-      set wr_vecnames
-      wrdata loop_{$range}_{$code}_{$vout}.txt tre tim
-      echo "written loop_{$range}_{$code}_{$vout}.txt"
+      wrdata loop_{$hi}_{$code}_{$vout}.txt tre tim
+      echo "written loop_{$hi}_{$code}_{$vout}.txt"
     end
   end
 end

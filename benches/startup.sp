@@ -3,6 +3,8 @@ Start-up with EN high
 .include spice/hb_core.sp
 .include spice/hubeam.sp
 .include benches/pins.sp
+
+Xdut vdd vled 0 iref en rng d5 d4 d3 d2 d1 d0 out hubeam
 .include benches/led.sp
 
 * supply ramps, moved between the two runs

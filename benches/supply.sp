@@ -3,6 +3,8 @@ Supply current at full scale
 .include spice/hb_core.sp
 .include spice/hubeam.sp
 .include benches/pins.sp
+
+Xdut vdd vled 0 iref en rng d5 d4 d3 d2 d1 d0 out hubeam
 .include benches/led.sp
 
 * supplies, the LED battery apart from the chip's VLED pin
@@ -27,8 +29,8 @@ Vens ens 0 pwl(0 0 0.2u 0 0.201u {vdd} 3.0u {vdd} 3.001u 0 3.6u 0 3.601u {vdd} 6
 set num_threads=1
 run
 let isup = -i(Vdd) - i(Vled)
-meas tran iq_lo avg isup from=2.6u to=3.0u
-meas tran iq_hi avg isup from=6.0u to=6.4u
+meas tran iq_lo avg isup from=2.6u to=3.0u > /dev/null
+meas tran iq_hi avg isup from=6.0u to=6.4u > /dev/null
 let lo_ua = iq_lo*1e6
 let hi_ua = iq_hi*1e6
 echo "lo $&lo_ua" > supply.txt

@@ -1,17 +1,30 @@
 * Hubeam bias
 
-.subckt hb_bias VDD VLED VSS IREF ENI ENB VBP VBPC IBEA VY VCG VCGF VBNC VBPD VDDOK BIASEN VMID
+.subckt hb_bias VDD VLED VSS IREF ENI ENB VBP VBPC IBEA VY VCG VCGF VBNC VBPD SUPPLYOK BIASEN VMID
 
 * reference diode
-XMREF IREF IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 32 um2 unit, 10 uA near 0.53 V, stays on while disabled
-XCREF IREF VSS cap_cmim w=26u l=26u m=1                     ; 1 pF soaks up the switch kicks on the mirror gates
+* Every IREF mirror returns to nsrc, which BIASEN ties to VSS. While the bias is off, IREF alone flows from nsrc through the park resistor, so the park level costs no supply current.
+* The gate capacitor returns to nsrc too, so IREF drops with nsrc at enable. Returned to VSS it held the mirror gates 0.34 V high, and the surge kicked npc to 1.9 V and VCG to 1.7 V.
+XMREF IREF IREF nsrc VSS sg13_lv_nmos w=4u l=8u ng=1 m=1   ; 32 um2 unit, 10 uA near 0.53 V, stays on while disabled
+XCREF IREF nsrc cap_cmim w=45u l=45u m=1                    ; 3 pF soaks up the switch kicks on the mirror gates
+
+* enable kick
+* At enable kk drops from IREF to VSS and pulls IREF down by the body effect of the park level, about 40 mV, which the mirrors would otherwise carry as a 30 % overshoot for 100 ns. While disabled kk follows IREF, so supply ramps do not move the park.
+XCKK  IREF kk   cap_cmim w=21u l=21u m=1                    ; 0.66 pF
+XKKP  kk   BIASEN IREF IREF sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; well on IREF, so a dead VDD draws nothing from it
+XKKN  kk   BIASEN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+
+* park reference
+XSRC  nsrc BIASEN VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2 m=1 ; a few mV at 62 uA, common to every mirror
+XRPK  nsrc VSS  VSS rppd w=1u l=132u b=0 m=1               ; 34 kohm, 0.30 V at the low resistor corner and -40 C
+XPKS  VCG  biasenb nsrc VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; VCG carries the park level to hb_cgsw while the bias is off, lv because hv is too weak at -40 C
 
 * sinks to the DAC and EA
-XMBP  nbp  IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA into the DAC diode, sets full scale
+XMBP  nbp  IREF nsrc VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA into the DAC diode, sets full scale
 XSBP  VBP  ENI  nbp VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; minimum L leaks least when off
-XMEA  nea  IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA EA bias
+XMEA  nea  IREF nsrc VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA EA bias
 XSEA  IBEA ENI  nea VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMPC  npc  IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA as hb_dac asks, m counts 10 uA cells
+XMPC  npc  IREF nsrc VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA as hb_dac asks, m counts 10 uA cells
 XSPC  VBPC ENI  npc VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * park the DAC diodes at VDD
@@ -24,7 +37,7 @@ XPBE  biasenb BIASEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XNBE  biasenb BIASEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * PMOS reference
-XMPB  npb  IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA, same cell as the VLED feed
+XMPB  npb  IREF nsrc VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA, same cell as the VLED feed
 XSPB  VBPD BIASEN npb VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XPB   VBPD VBPD VDD VDD sg13_lv_pmos w=16u l=2u ng=1 m=1   ; 32 um2, VSG near 0.65 V
 XUPB  VBPD BIASEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -51,7 +64,7 @@ XDYD  vyd  biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XDY   VY   biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * VLED reference
-XMRP  nrp  IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA, tracks the VY current
+XMRP  nrp  IREF nsrc VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA, tracks the VY current
 XSRP  nrs  BIASEN nrp VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XCRP  vpr  VMID nrs VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1  ; gate on VMID bounds VGD and the lv drain, wide for headroom at VLED 2.7 V
 XPR   vpr  vpr  VLED VLED sg13_hv_pmos w=4u l=1u ng=1 m=2
@@ -63,12 +76,28 @@ XRR0  vcgs rr1  VSS rppd w=1u l=19.6u b=0 m=1              ; two VY segments at 
 XRR1  rr1  VSS  VSS rppd w=1u l=19.6u b=0 m=1
 
 * VDD detector
-* VDDOK stays low until VDD clears the drop of IREF/4 across 230 kohm plus an inverter threshold, about 0.8 to 1.0 V over corners.
-XPOK  okr  ENB  VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1  ; off while disabled, weak at low VDD
-XROK  okr  okm  VSS rppd w=0.5u l=116u b=3 m=1            ; 230 kohm
-XMOK  okm  IREF VSS VSS sg13_lv_nmos w=1u l=8u ng=1 m=1    ; 2.3 uA, valid as long as IREF flows
+* okm rises once a copy of the PMOS reference can source twice what an IREF copy sinks, so the delays wait until VDD carries the bias.
+XPOK  okm  VBPD VDD VDD sg13_lv_pmos w=8u l=2u ng=1 m=1    ; 5 uA once the reference runs, off while disabled
+XMOK  okm  IREF VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 m=1  ; 2.3 uA, more while nsrc is still up, so okm errs low; small, its gate charge pulled okm below VSS as IREF fell
 XPO1  okb  okm  VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
 XNO1  okb  okm  VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
-XPO2  VDDOK okb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XNO2  VDDOK okb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XCOK  okm  VSS  cap_cmim w=5u l=5u m=1                     ; 37 fF against the same kick
+
+* VLED detector
+* okv falls once one finger of the replica source can push its current up a stack as tall as VCGF, so the delays also wait until VCG is near its level.
+XPV   vds  vpr  VLED VLED sg13_hv_pmos w=4u l=1u ng=1 m=1   ; 5 uA, same density as XPCG
+XCPV  vd1  VMID vds  VLED sg13_hv_pmos w=2u l=0.6u ng=1 m=1 ; the gate-drive cascode at its density, also keeps the source's gate-drain voltage under 3 V while the stack is dark
+XDV1  vd1  vd1  vd2  VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=1 ; the follower level shift at its density
+XDV2  vd2  vd2  vd3  VSS sg13_hv_nmos w=0.8u l=0.6u ng=1 m=1 ; the replica diode at its density
+XNV   vd3  vd3  VSS  VSS sg13_lv_nmos w=4u l=1u ng=1 m=1   ; stands in for the replica resistor, leaves the stack 50 to 120 mV above VCGF
+XNVM  okv  vd3  nvs  VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
+XSVM  nvs  BIASEN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; opens the mirror while disabled, where it leaked 60 nA from VDD at fast_hot
+XPVM  okv  VBPD VDD  VDD sg13_lv_pmos w=6.4u l=2u ng=1 m=1 ; 4 uA, trips at 80 % of the stack current
+XUV   okv  BIASEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+
+* both supplies good
+XPO2  oks  okb  VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XPO3  SUPPLYOK okv oks VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XNO2  SUPPLYOK okb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XNO3  SUPPLYOK okv VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .ends

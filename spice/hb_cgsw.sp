@@ -1,12 +1,13 @@
 * Hubeam cascode-gate switch
 
-.subckt hb_cgsw VLED VDD VSS ENI RNGI VCG VCG1 VCG2 SENSE SENSEB VCGF VBNC VBPD VDDOK BIASEN VMID
+.subckt hb_cgsw VLED VDD VSS ENI RNGI VCG VCG1 VCG2 SENSE SENSEB VCGF VBNC VBPD SUPPLYOK BIASEN VMID
 
-* hold while disabled or VDD low
+* hold while disabled or a supply low
+* In the hold, slice-select and clamp stacks the input that switches while the other is off sits at the rail end and is narrow, so its edge couples little into the floating inner node. Equal devices let that node swing 0.15 V past the rail.
 XPH1  hold  ENI   VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XPH2  hold  VDDOK VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XPH2  hold  SUPPLYOK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XNH1  hold  ENI   nhold VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XNH2  nhold VDDOK VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XNH2  nhold SUPPLYOK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XPE1  enoff ENI   VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XNE1  enoff ENI   VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
@@ -19,14 +20,16 @@ XPW2  holdd holdn VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XNW2  holdd holdn VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * CASON timer
-XPT1  t1    t1g   VDD   VDD sg13_lv_pmos w=4u l=4u ng=1 m=1    ; 1.25 uA from the IREF copy
-XGT1  t1g   holdn VBPD  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1  ; gate switching, a switched drain kicks above VDD
-XHT1  t1g   hold  VBPD  VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XUT1  t1g   holdn VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+* The timer sources keep their gates on VBPD and are switched at the drain. Switching the gates between VBPD and VDD tied the two together while a switch changed over, which fed back through the bias and stalled ngspice's operating point.
+XPT1  t1s   VBPD  VDD   VDD sg13_lv_pmos w=4u l=4u ng=1 m=1    ; 1.25 uA from the IREF copy
+XCT1S t1s   VSS   cap_cmim w=5u l=5u m=1                        ; holds the source node while the switch is open, so Newton cannot swing it
+XST1  t1    hold  t1s   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1  ; its drain charge lifts t1 by about 20 mV at the start
+XKT1  t1s   holdn VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; holds the idle source node at VDD, which VBPD's rise at bias-off kicked to 1.54 V
 XDT1  t1    hold  t1d   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMT1  t1d   VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1     ; 5 uA discharge keeps the bias on about 90 ns after EN falls
+XCT1D t1d   VSS   cap_cmim w=5u l=5u m=1
 XRT1  t1    biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XCT1  t1    VSS   cap_cmim w=19u l=19u m=1                      ; 0.55 pF
+XCT1  t1    VSS   cap_cmim w=19.6u l=19.6u m=1                  ; 0.58 pF, 6 % more for the charge XCT1S shares at the start
 XPC1  t1b   t1    VDD   VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
 XNC1  t1b   t1    VSS   VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 
@@ -48,12 +51,12 @@ XPO3  casonb cason VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XNO3  casonb cason VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * SENSE timer, starts at CASON
-XPT2  t2    t2g   VDD   VDD sg13_lv_pmos w=4u l=4u ng=1 m=1
-XGT2  t2g   cason VBPD  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XHT2  t2g   casonb VBPD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XUT2  t2g   cason VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XPT2  t2s   VBPD  VDD   VDD sg13_lv_pmos w=4u l=4u ng=1 m=1
+XCT2S t2s   VSS   cap_cmim w=5u l=5u m=1
+XST2  t2    casonb t2s  VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XKT2  t2s   cason VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XRT2  t2    hold  VSS   VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XCT2  t2    VSS   cap_cmim w=17.5u l=17.5u m=1                  ; 0.46 pF
+XCT2  t2    VSS   cap_cmim w=18.3u l=18.3u m=1                  ; 0.50 pF, 9 % more for the charge XCT2S shares at the start
 XPS1  t2b   t2    VDD   VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
 XNS1  t2b   t2    VSS   VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 
@@ -68,21 +71,26 @@ XNS4  SENSEB SENSE VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * slice 2 select
 XPR1  off2  cason VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XPR2  off2  RNGI  VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XNR1  off2  cason nsel  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XNR2  nsel  RNGI  VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XNR1  off2  cason nsel  VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XNR2  nsel  RNGI  VSS   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XPR3  on2   off2  VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XNR3  on2   off2  VSS   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * park clamp enables
-XPP1  pdn1  casonb VDD  VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XPP2  pdn1  BIASEN VDD  VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* The clamps also fire as soon as EN falls. The amplifier drops G at once, X jumps by 0.6 V, and through the cascode's gate capacitance it lifted the gates to 1.64 V during the 5 ns before CASON fell.
+XPP1  pdn1  BIASEN VDD  VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XPP2  pdn1  casonb pp1  VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XPP7  pp1   enoff VDD   VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XNP1  pdn1  casonb npd1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XNP7  pdn1  enoff npd1  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XNP2  npd1  BIASEN VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XPP3  pd1   pdn1  VDD   VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XNP3  pd1   pdn1  VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XPP4  pdn2  off2  VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XPP5  pdn2  BIASEN VDD  VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XPP4  pdn2  BIASEN VDD  VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XPP5  pdn2  off2  pp2   VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XPP8  pp2   enoff VDD   VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XNP4  pdn2  off2  npd2  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XNP8  pdn2  enoff npd2  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XNP5  npd2  BIASEN VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XPP6  pd2   pdn2  VDD   VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XNP6  pd2   pdn2  VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
@@ -110,7 +118,7 @@ XMS   VCGF  VCGF  VCG   VSS sg13_hv_nmos w=50u l=0.6u ng=5 m=1  ; 0.5 uA/um at 2
 
 * follower gate keeper
 * VCGF is held one diode below VMID while disabled, otherwise the followers see all of VLED across gate and drain.
-XFM   VMID  VMID  VCGF  VSS  sg13_hv_nmos w=5u l=0.6u ng=1 m=1  ; reverse biased while enabled
+XFM   VMID  VMID  VCGF  VSS  sg13_hv_nmos w=1u l=2u ng=1 m=1    ; reverse biased while enabled; weak, its current runs on through XMS into the park
 
 * slice 1 level shifter
 XLS1  ls1   ls1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=1    ; rail about 1 V below VLED at 5 uA
@@ -118,6 +126,7 @@ XLC1  ls1   VMID  lsc1  VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1  ; gate on VMID b
 XLE1  lsc1  cason lsn1  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XLN1  lsn1  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1     ; 5 uA
 XLB1  lb1   lb1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=1
+XRB1  VLED  lb1   VSS   rhigh w=0.5u l=676u b=0 m=1          ; 2 Mohm pins lb1 to VLED while both branches are off, so the DC solution never rests on leakage
 XLD1  lb1   VMID  lbc1  VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1
 XLF1  lbc1  casonb lbn1  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XLM1  lbn1  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1
@@ -126,6 +135,7 @@ XLU1  ls1   lb1   VLED  VLED sg13_hv_pmos w=0.5u l=4u ng=1 m=1  ; holds the slew
 * slice 1 gate drive
 XPF1  fs1   ls1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=7    ; 35 uA slew current sets the gate rise
 XFC1  fd1   VMID  fs1   VLED sg13_hv_pmos w=14u l=0.6u ng=2 m=1 ; gate on VMID keeps the slew source's VGD under 3 V
+XCF1  fs1   VLED  cap_cmim w=5u l=5u m=1                        ; holds the slew source's drain while its cascode is off
 XMF1  fd1   VCGF  VCG1  VSS sg13_hv_nmos w=16u l=0.6u ng=2 m=1  ; narrower than the level shift, offsets its larger VDS
 XBC1  VCG1  cason bn1   VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=1
 XBN1  bn1   VBNC  VSS   VSS sg13_lv_nmos w=4u l=8u ng=1 m=1     ; 10 uA follower bias
@@ -133,15 +143,18 @@ XBN1  bn1   VBNC  VSS   VSS sg13_lv_nmos w=4u l=8u ng=1 m=1     ; 10 uA follower
 * slice 1 park
 XPD1  np1   pd1   VSS   VSS sg13_hv_nmos w=20u l=0.6u ng=2 m=1
 XPK1  VCG1  VCG1  np1   VSS sg13_hv_nmos w=200u l=0.6u ng=10 m=1 ; cascode fingers, a tenth of its width
+XPG1  VCG1  biasenb VCG  VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1   ; ties the gate to the park level on VCG while the bias is off
 XPU1  pu1   lb1   VLED  VLED sg13_hv_pmos w=2u l=2.5u ng=1 m=1  ; 2 uA into the clamp, the cascode then leaks 20 uA
 XUC1  VCG1  VMID  pu1   VLED sg13_hv_pmos w=2u l=0.6u ng=1 m=1
-XHP11 hp11  hp11  VLED  VLED sg13_hv_pmos w=0.5u l=2u ng=1 m=1  ; VLED-only hold near 0.28 VLED, five diodes over two
-XHP12 hp12  hp12  hp11  hp11 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
-XHP13 hp13  hp13  hp12  hp12 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
-XHP14 hp14  hp14  hp13  hp13 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
-XHP15 VCG1  VCG1  hp14  hp14 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
-XHN11 VCG1  VCG1  hn1   VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
-XHN12 hn1   hn1   VSS   VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+XRU1  pu1   VMID  VSS   rhigh w=0.5u l=676u b=0 m=1          ; holds the cascode node at VMID while the pull-up is off, ngspice diverges on it floating
+XHP11 hp11  hp11  VLED  VLED sg13_hv_pmos w=0.5u l=8u ng=1 m=1  ; VLED-only hold near VLED/4, six diodes over two, long so that little reaches the park at 85 C
+XHP12 hp12  hp12  hp11  hp11 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
+XHP13 hp13  hp13  hp12  hp12 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
+XHP14 hp14  hp14  hp13  hp13 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
+XHP15 hp15  hp15  hp14  hp14 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
+XHP16 VCG1  VCG1  hp15  hp15 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
+XHN11 VCG1  VCG1  hn1   VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1
+XHN12 hn1   hn1   VSS   VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1
 
 * slice 2 level shifter
 XLS2  ls2   ls2   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=1
@@ -149,6 +162,7 @@ XLC2  ls2   VMID  lsc2  VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1
 XLE2  lsc2  on2   lsn2  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XLN2  lsn2  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1
 XLB2  lb2   lb2   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=1
+XRB2  VLED  lb2   VSS   rhigh w=0.5u l=676u b=0 m=1
 XLD2  lb2   VMID  lbc2  VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1
 XLF2  lbc2  off2  lbn2  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XLM2  lbn2  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1
@@ -157,6 +171,7 @@ XLU2  ls2   lb2   VLED  VLED sg13_hv_pmos w=0.5u l=4u ng=1 m=1
 * slice 2 gate drive
 XPF2  fs2   ls2   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=7
 XFC2  fd2   VMID  fs2   VLED sg13_hv_pmos w=14u l=0.6u ng=2 m=1
+XCF2  fs2   VLED  cap_cmim w=5u l=5u m=1
 XMF2  fd2   VCGF  VCG2  VSS sg13_hv_nmos w=16u l=0.6u ng=2 m=1
 XBC2  VCG2  on2   bn2   VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=1
 XBN2  bn2   VBNC  VSS   VSS sg13_lv_nmos w=4u l=8u ng=1 m=1
@@ -164,13 +179,16 @@ XBN2  bn2   VBNC  VSS   VSS sg13_lv_nmos w=4u l=8u ng=1 m=1
 * slice 2 park
 XPD2  np2   pd2   VSS   VSS sg13_hv_nmos w=20u l=0.6u ng=2 m=1
 XPK2  VCG2  VCG2  np2   VSS sg13_hv_nmos w=200u l=0.6u ng=10 m=1
+XPG2  VCG2  biasenb VCG  VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
 XPU2  pu2   lb2   VLED  VLED sg13_hv_pmos w=2u l=2.5u ng=1 m=1
 XUC2  VCG2  VMID  pu2   VLED sg13_hv_pmos w=2u l=0.6u ng=1 m=1
-XHP21 hp21  hp21  VLED  VLED sg13_hv_pmos w=0.5u l=2u ng=1 m=1
-XHP22 hp22  hp22  hp21  hp21 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
-XHP23 hp23  hp23  hp22  hp22 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
-XHP24 hp24  hp24  hp23  hp23 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
-XHP25 VCG2  VCG2  hp24  hp24 sg13_hv_pmos w=0.5u l=2u ng=1 m=1
-XHN21 VCG2  VCG2  hn2   VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
-XHN22 hn2   hn2   VSS   VSS sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+XRU2  pu2   VMID  VSS   rhigh w=0.5u l=676u b=0 m=1
+XHP21 hp21  hp21  VLED  VLED sg13_hv_pmos w=0.5u l=8u ng=1 m=1
+XHP22 hp22  hp22  hp21  hp21 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
+XHP23 hp23  hp23  hp22  hp22 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
+XHP24 hp24  hp24  hp23  hp23 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
+XHP25 hp25  hp25  hp24  hp24 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
+XHP26 VCG2  VCG2  hp25  hp25 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
+XHN21 VCG2  VCG2  hn2   VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1
+XHN22 hn2   hn2   VSS   VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1
 .ends

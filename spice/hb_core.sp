@@ -13,6 +13,10 @@ XPX X SENSEB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * damping between the amplifier inputs
 XRD R INN VSS rppd w=0.5u l=77u b=0                             ; about 40 kohm, carries no current once R = INN
 
+* R held at VSS while disabled
+* A code change while EN is low kicks the floating R node through the DAC switches, down to -0.17 V at fast_hot.
+XRP R ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1                ; long enough to leak under 1 nA into R when enabled
+
 * reference device
 XMR R G VSS VSS sg13_lv_nmos w=8u l=1u ng=2                    ; one output unit
 

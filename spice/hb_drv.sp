@@ -5,28 +5,26 @@ XMN out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 m=1     ; shortest L leaks l
 XMP out in vdd vdd sg13_lv_pmos w={wp} l=0.3u ng=1 m=1      ; 0.3 um cuts PMOS leakage eight times
 .ends
 
-.subckt hb_drv_nand3 a b c out vdd vss
-XMN1 out a n1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMN2 n1 b n2 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMN3 n2 c vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMP1 out a vdd vdd sg13_lv_pmos w=0.4u l=0.3u ng=1 m=1
-XMP2 out b vdd vdd sg13_lv_pmos w=0.4u l=0.3u ng=1 m=1
-XMP3 out c vdd vdd sg13_lv_pmos w=0.4u l=0.3u ng=1 m=1
-.ends
-
-.subckt hb_drv_nor2 a b out vdd vss
+* NOR2 with no stack node. The PMOS takes its source from bl, a complement of b that switches
+* no later than b, so no node is ever left floating at a rail where an input edge could couple
+* it past VDD or below VSS.
+.subckt hb_drv_nor2 a b bl out vdd vss
 XMN1 out a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMN2 out b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMP1 out a n1 vdd sg13_lv_pmos w=0.8u l=0.3u ng=1 m=1
-XMP2 n1 b vdd vdd sg13_lv_pmos w=0.8u l=0.3u ng=1 m=1
+XMP out a bl vdd sg13_lv_pmos w=0.4u l=0.3u ng=1 m=1         ; small channel, small kick into bl as it turns off
 .ends
 
 .subckt hb_drv VDD VSS EN RNG D5 D4 D3 D2 D1 D0 ENI ENB RNGI RNGB DP5 DP4 DP3 DP2 DP1 DP0 DN5 DN4 DN3 DN2 DN1 DN0 ZERO
-* enable and range, 1 pF loads
+* enable, low at code 0, and range, 1 pF loads
+* Code 0 turns everything off as EN low does, so the next code starts the whole enable sequence.
+* With the sense input left on X at code 0, X rose above the amplifier's input range and the
+* loop stayed dead after it at slow_cold.
 XE1 EN en_inv VDD VSS hb_drv_inv
-XE2 en_inv en_buf VDD VSS hb_drv_inv
-XE3 en_inv ENI VDD VSS hb_drv_inv wn=1.2u wp=5u             ; 1 pF in about 3 ns at typ
-XE4 en_buf ENB VDD VSS hb_drv_inv wn=1.2u wp=5u
+XE2 zero_int en_inv EN en_act VDD VSS hb_drv_nor2              ; EN is the earlier complement of en_inv
+XE3 en_act act_inv VDD VSS hb_drv_inv
+XE4 act_inv act_buf VDD VSS hb_drv_inv
+XE5 act_inv ENI VDD VSS hb_drv_inv wn=1.2u wp=5u            ; 1 pF in about 3 ns at typ
+XE6 act_buf ENB VDD VSS hb_drv_inv wn=1.2u wp=5u
 
 XR1 RNG rng_inv VDD VSS hb_drv_inv
 XR2 rng_inv rng_buf VDD VSS hb_drv_inv
@@ -59,10 +57,29 @@ XD02 d0_inv d0_buf VDD VSS hb_drv_inv
 XD03 d0_inv DP0 VDD VSS hb_drv_inv wn=0.3u wp=0.8u
 XD04 d0_buf DN0 VDD VSS hb_drv_inv wn=0.3u wp=0.8u
 
-* all code bits low
-XZ1 d5_inv d4_inv d3_inv upper_set VDD VSS hb_drv_nand3
-XZ2 d2_inv d1_inv d0_inv lower_set VDD VSS hb_drv_nand3
-XZ3 upper_set lower_set zero_int VDD VSS hb_drv_nor2
-XZ4 zero_int zero_inv VDD VSS hb_drv_inv
-XZ5 zero_inv ZERO VDD VSS hb_drv_inv wn=1.2u wp=5u
+* all code bits low, in pairs and then together
+XZ1 d5_buf d4_buf d4_inv zero54 VDD VSS hb_drv_nor2
+XZ2 d3_buf d2_buf d2_inv zero32 VDD VSS hb_drv_nor2
+XZ3 d1_buf d0_buf d0_inv zero10 VDD VSS hb_drv_nor2
+XZ4 zero54 set54 VDD VSS hb_drv_inv
+XZ5 zero32 set32 VDD VSS hb_drv_inv
+XZ6 zero10 set10 VDD VSS hb_drv_inv
+XZ7 set32 set10 zero10 zero30 VDD VSS hb_drv_nor2
+XZ8 zero30 set30 VDD VSS hb_drv_inv
+XZ9 set54 set30 zero30 zero_int VDD VSS hb_drv_nor2
+XZ10 zero_int zero_inv VDD VSS hb_drv_inv
+XZ11 zero_inv ZERO VDD VSS hb_drv_inv wn=1.2u wp=5u
+
+* Load each small node of the ZERO path with 13 fF. Without it, Miller and channel kicks
+* on these 1 to 2 fF nodes reach 150 to 220 mV past the rails; with it they stay under 40 mV.
+XC1 zero54 VSS cap_cmim w=3u l=3u m=1
+XC2 zero32 VSS cap_cmim w=3u l=3u m=1
+XC3 zero10 VSS cap_cmim w=3u l=3u m=1
+XC4 set54 VSS cap_cmim w=3u l=3u m=1
+XC5 set32 VSS cap_cmim w=3u l=3u m=1
+XC6 set10 VSS cap_cmim w=3u l=3u m=1
+XC7 zero30 VSS cap_cmim w=3u l=3u m=1
+XC8 set30 VSS cap_cmim w=3u l=3u m=1
+XC9 zero_int VSS cap_cmim w=3u l=3u m=1
+XC10 en_act VSS cap_cmim w=3u l=3u m=1
 .ends

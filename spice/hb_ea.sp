@@ -58,4 +58,7 @@ XND1 nb1 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XND2 nb2 ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNG0 G ENB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1          ; G to VSS, 15 pF in a few ns
 XNG1 G ZERO VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
+
+* starting point for the DC solution, which the folded cascode does not find from 0 V
+.nodeset v(fa)=0.29 v(fb)=0.29 v(ca)=0.66 v(la)=0.76 v(lb)=0.79 v(tail)=0.9 v(o1)=0.75
 .ends

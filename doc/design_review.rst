@@ -1,0 +1,74 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was designed, by reviewers who had no part in it and worked only from the requirements and the plan. They worked concrete cases through it by hand and reported the faults below, each with the case that shows it. A second review of the plan later added the cases R2-1 to R2-4. The plan was fixed before the first circuit; the last column names the test or run of this project that now covers each line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - EN rising at code 8 (low range) and code 63: the sense input moves from VY to X while X is still 0 V, so the amplifier winds G up before the cascode conducts, and the LED sees 1.2 to 13 times its setting for about 100 ns. The same wind-up follows a start-up with VLED last.
+     - Serious
+     - The sense input stays on VY until SENSE, a second delay after the cascode gates are up. On EN falling, SENSE returns the input to VY before the gates fall.
+     - enable bench (peak_pct at codes 1, 8 and 63); startup bench with VLED last
+   * - DR-2
+     - Code 1, every corner: MREF at 2 uA makes R an integrator and the positive path through the slices is near unity, so the loop has two integrators. A series R-C at G needs over 100 pF, and a slow amplifier then takes microseconds to settle G.
+     - Serious
+     - Code 1 was solved first in the stability bench. A kit resistor between R and the sense input makes R resistive without a DC error, the amplifier has a slew boost until SENSE, and a two-stage amplifier with Miller compensation sets the crossover (see the design notes).
+     - stability bench (codes 1 and 63, both ranges, OUT 0.6 and 3.3 V); enable bench
+   * - DR-3
+     - Full scale at slow_hot, OUT 0.6 V: the slices sized for G at the amplifier's ceiling and an lv-diode VY that falls when hot leave full scale 9 to 16 % low.
+     - Serious
+     - VY and the replica's source level come from copies of IREF through kit rppd resistors. Each slice is 100 units of 8 squares, so G stays below VDD - 0.35 V. X is sensed at the output drains.
+     - fs bench at every corner, which prints G (g_lo_v, g_hi_v)
+   * - DR-4
+     - Codes 0 and 1 at fast_hot: the long-channel lv threshold leaves G near 0.13 V at code 1, below a folded cascode's output floor, and at code 0 the slices carry about half an LSB.
+     - Serious
+     - The folded cascode drives a PMOS common-source stage with an NMOS sink, which reaches 0.1 V. At code 0, hb_drv drops its internal enable, so the whole circuit turns off as with EN low and the cascodes park; ZERO also pulls G to VSS. G at code 1 stays below 0.2 V at fast_hot (0.135 V), which the unit's area cannot avoid; the output stage still regulates there.
+     - linearity bench (codes 0 and 1 on the end-point line); sequence bench's code-0 pulses
+   * - DR-5
+     - fast_hot, VLED 3.6 V, EN low: level-shifter and pull-down devices see 3.6 V across gate oxide, and an off cascode with its gate at VSS sees 3.6 V gate to drain.
+     - Serious
+     - hv pull-downs are driven from VDD-level signals, level shifters sit on a rail one hv diode below VLED, and off cascode gates park at 0.3 V or more.
+     - enable, disabled and startup benches print the largest lv and hv device voltages, held by project goals
+   * - DR-6
+     - Back-to-back slots: the request falls and rises one clock later, so the code would change while the output is still on.
+     - Serious
+     - The control logic holds EN low for at least 25 clocks with the active register frozen; a request inside that window is held and served when it ends.
+     - Not built yet: hubeam_ctrl and its bench are listed in signoff/pending
+   * - DR-7
+     - EN falling at code 1 and 85 C: the LED's 50 pF discharges through the diode alone, a 145 ns fall, and the light stays above 5 uA for 0.6 to 0.8 us, so an off check on the light fails every pulse.
+     - Serious
+     - The enable bench runs code 1 in both ranges. The off state is judged on the OUT current from 300 ns after EN falls, with pulses 3 us apart. The LED model's 50 pF is a linear capacitor.
+     - enable bench; sequence bench
+   * - DR-8
+     - Full scale, 30 mismatch samples at typ: MREF of 3 um2, the IREF copies and a bench resistor across IREF give 5.8 to 7.1 % worst case against 6 %.
+     - Serious
+     - MREF is a full 8 um2 output unit, the IREF copies are 32 um2 each, and the bench's 10 Mohm goes to a 0.5 V node.
+     - fs bench with 30 mismatch samples (fs_lo_mismatch, fs_hi_mismatch)
+   * - R2-1
+     - Control logic: a request that rises and falls inside the 25-clock off window is served after it has already fallen, so EN rises with no falling request to end it, and the LED stays on.
+     - Serious
+     - To be built with hubeam_ctrl: EN follows the request level, a held request is served only if it is still high when the window ends, and EN clears on any clock where the request is low.
+     - Not built yet: listed in signoff/pending with this rule
+   * - R2-2
+     - Start-up with a slow VDD ramp and EN high: the delays can expire before the amplifier works, and a dead output scored a settle time of 0 ns.
+     - Serious
+     - The startup figure fails unless the final LED current lies within 4 % of 25.2 mA. hb_bias combines a VDD detector and a VLED detector into SUPPLYOK, and hb_cgsw holds both delays until it rises, so the sequence starts afresh once both supplies carry the bias.
+     - startup bench (10 us VDD ramp with VDD last, 2 us VLED ramp with VLED last); test of benches/figures.py startup
+   * - R2-3
+     - Control logic: a request held during the off window would be served with a code and range written after it rose.
+     - Serious
+     - To be built with hubeam_ctrl: code and range are captured when the request rises and loaded when the window ends.
+     - Not built yet: listed in signoff/pending with this rule
+   * - R2-4
+     - VLED at 3.6 V with VDD at 0 V: nothing from VDD defines the level shifters or parks the cascode gates.
+     - Serious
+     - hb_cgsw derives its park level and its middle rail from VLED alone when VDD is down, and its level shifters default to off.
+     - benches/blocks/hb_cgsw_vdd_off.sp (DC operating point with VDD at 0 V and VLED at 3.6 V, park levels and device voltages at four corners); disabled bench (VDD dropped to 0 V late in the run, device voltages printed)
