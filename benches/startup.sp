@@ -29,6 +29,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* Start each run from a transient solution of the unpowered circuit; Newton from scratch can
+* diverge here, and ngspice then retries from its last iterate.
+optran 0 0 0 5n 1u 0
+
 * VLED first, then a slow VDD ramp
 tran 1n 16u 0 5n
 write startup_vdd_last.raw
@@ -43,6 +47,7 @@ alterparam rdd=1u
 alterparam tled=2u
 alterparam rled=2u
 reset
+optran 0 0 0 5n 1u 0
 tran 1n 16u 0 5n
 write startup_vled_last.raw
 let iled = i(v.xled.vlight)

@@ -29,7 +29,41 @@ Hubeam is a 6-bit current DAC that sinks up to 25.2 mA from the cathode of a PPG
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is extracted yet) and untrimmed. Unless a row says otherwise they come from `signoff run signoff/hubeam.toml` on commit 6efa464; the slow_cold figures of pm_lo, pm_hi and startup come from `signoff sim signoff/hubeam.toml stability|startup --corner slow_cold` after the fix that followed that run. A figure is the worst over the corners run (typ, slow_cold, slow_hot, fast_hot) or over the mismatch samples at typ.
+
+| row | limit | figure | corner | source | status |
+|---|---|---|---|---|---|
+| fs_lo | -4 to +4 % | -2.13 to +2.50 % | slow_cold, fast_hot | schematic | met |
+| fs_hi | -4 to +4 % | -2.13 to +2.45 % | slow_cold, fast_hot | schematic | met |
+| fs_lo_mismatch | -6 to +6 %, 30 samples | -1.58 to +2.08 % in 23 samples | typ | schematic | pending: 7 samples stop in ngspice |
+| fs_hi_mismatch | -6 to +6 %, 30 samples | -1.50 to +2.24 % in 23 samples | typ | schematic | pending: 7 samples stop in ngspice |
+| compliance_hi | 1 % | 0.66 % | slow_cold | schematic | met |
+| compliance_0v4 (stretch) | 1 % | 1.23 % | slow_hot | schematic | missed, gates nothing |
+| dnl_lo | 0.5 LSB | 0.035 LSB | slow_hot | schematic | met |
+| dnl_hi | 0.5 LSB | 0.0066 LSB | slow_hot | schematic | met |
+| inl_lo | 1 LSB | 0.048 LSB | slow_hot | schematic | met |
+| inl_hi | 1 LSB | 0.034 LSB | fast_hot | schematic | met |
+| dnl_lo_mismatch | 0.5 LSB, 30 samples | 0.264 LSB in 24 samples | typ | schematic | pending: 6 samples stop in ngspice |
+| dnl_hi_mismatch | 0.5 LSB, 30 samples | 0.265 LSB in 24 samples | typ | schematic | pending: 6 samples stop in ngspice |
+| inl_lo_mismatch | 1 LSB, 30 samples | 0.414 LSB in 24 samples | typ | schematic | pending: 6 samples stop in ngspice |
+| inl_hi_mismatch | 1 LSB, 30 samples | 0.412 LSB in 24 samples | typ | schematic | pending: 6 samples stop in ngspice |
+| pm_lo | at least 50 deg | 78.1 deg | typ | schematic | met |
+| pm_hi | at least 50 deg | 64.7 deg | typ | schematic | met |
+| rise | 200 ns | 156 ns | slow_hot | schematic | met |
+| fall | 200 ns | 149 ns | fast_hot | schematic | met |
+| settle | 1000 ns | 788 ns | slow_hot | schematic | met |
+| rise_100ns (stretch) | 100 ns | 156 ns | slow_hot | schematic | missed, gates nothing |
+| fall_100ns (stretch) | 100 ns | 149 ns | fast_hot | schematic | missed, gates nothing |
+| iq | 650 uA | 412 uA | typ | schematic | met |
+| ioff | 5 uA | 6.48 uA | fast_hot | schematic | pending: output-path leakage |
+| startup | 1000 ns | 395 ns | slow_cold | schematic | met |
+| function_typ | 0 bad pulses | 0 | typ | schematic | met |
+| function | 0 bad pulses | 12, each for its off-state current | fast_hot | schematic | pending: same leakage as ioff |
+| model_lo, model_hi | -1 to +1 % | none | | model | pending: not built |
+| logic_bench, logic_reset | 0 | none | | logic | pending: not built |
+| flow_routed, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | | flow | pending: not built |
+
+The project also holds its own rows on device stress in the enable, disabled and startup benches (lv 1.45 V, hv VDS 3.6 V, hv VGS and VGD 3.3 V) and on hb_drv's outputs. The largest were lv 1.43 V (enable, fast_hot), hv VDS 3.58 V (disabled, slow_cold) and hv VGD 3.29 V (disabled, fast_hot).
 
 ## Using it
 
@@ -38,7 +72,7 @@ You need ngspice, Python 3, make, the IHP SG13G2 kit under `$PDK_ROOT` and the `
     make sim     # the pulse sequence at the typical corner: each pulse's LED current against its ideal value, and doc/sequence.png
     make test    # everything CI runs: the project's own tests, then signoff run on each configuration in signoff/
 
-CI runs `.ci/run`, which installs what is missing, runs `make test` and prints signoff/pending. CI_TIME
+CI runs `.ci/run`, which installs what is missing, runs `make test` and prints signoff/pending. A whole run took 36 min (2174 s) of `signoff run` on 8 cores, against the 30 min aim; this miss is listed in signoff/pending.
 
 ## Files
 
