@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reviewers who had no part in it and worked only from the requirements and the plan. They worked concrete cases through it by hand and reported the faults below, each with the case that shows it. A second review of the plan later added the cases R2-1 to R2-4. The plan was fixed before the first circuit; the last column names the test or run of this project that now covers each line.
+The architecture was reviewed before any circuit was designed, by reviewers who had no part in it and worked only from the requirements and the plan. They worked concrete cases through it by hand and reported the faults below, each with the case that shows it. A second review of the plan later added the cases R2-1 to R2-4, and a review of the changes made while building the first circuit (code 0 as a full turn-off, the supply detectors, the park reference on the IREF mirrors' common source, the R hold and the timer-node capacitors) added R3-1 and R3-2. The plan was fixed before the first circuit; the last column names the test or run of this project that now covers each line.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,13 @@ The architecture was reviewed before any circuit was designed, by reviewers who 
      - Serious
      - hb_cgsw derives its park level and its middle rail from VLED alone when VDD is down, and its level shifters default to off.
      - benches/blocks/hb_cgsw_vdd_off.sp (DC operating point with VDD at 0 V and VLED at 3.6 V, park levels and device voltages at four corners); disabled bench (VDD dropped to 0 V late in the run, device voltages printed)
+   * - R3-1
+     - EN high, code 63 high range, then code 0 for 80 ns and back to 63, slow_cold: the turn-off has not discharged the CASON timer, so CASON fires at once on return, SENSE moves to X about 200 ns later while G is still near 0.05 V, X rises to 0.96 V, and the LED current settles 1128 ns after the code returns. Windows of 20 to 60 ns settle in 470 to 741 ns.
+     - Moderate
+     - None yet. The control logic keeps the code stable while EN is high, so it never makes this window. The fix is to reset the CASON timer when hold rises, with its own timer for BIASEN, so every restart runs the full delay.
+     - Not covered by a bench yet: listed in signoff/pending (case_short_code0)
+   * - R3-2
+     - EN low: IREF rides on the park level and sits at 0.86 V (fast_hot) to 1.01 V (slow_hot), and up to 1.11 V at slow_cold just after EN falls, where the plan gives about 0.5 V. A reference generator on VDD cannot source 10 uA there. The park level itself is 0.302 V at ff, -40 C, so 0.7 % less IREF puts the off cascode's gate-drain voltage past 3.3 V with OUT at 3.6 V.
+     - Moderate
+     - None yet. Either the pin table must state an IREF compliance of at least 1.15 V at VDD 1.08 V, with the benches feeding IREF to match, or the park level must come from a source that does not ride on IREF.
+     - Not covered by a bench yet: listed in signoff/pending (case_iref_compliance)

@@ -29,7 +29,7 @@ Hubeam is a 6-bit current DAC that sinks up to 25.2 mA from the cathode of a PPG
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet) and untrimmed. Unless a row says otherwise they come from `signoff run signoff/hubeam.toml` on commit 6efa464; the slow_cold figures of pm_lo, pm_hi and startup come from `signoff sim signoff/hubeam.toml stability|startup --corner slow_cold` after the fix that followed that run. A figure is the worst over the corners run (typ, slow_cold, slow_hot, fast_hot) or over the mismatch samples at typ.
+All figures are from the schematic (no layout is extracted yet) and untrimmed. They come from `signoff run signoff/hubeam.toml` inside `.ci/run` on a clean clone of commit fbdf418. A figure is the worst over the four corners (typ, slow_cold, slow_hot, fast_hot) or over the mismatch samples at typ.
 
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
@@ -63,6 +63,10 @@ All figures are from the schematic (no layout is extracted yet) and untrimmed. U
 | logic_bench, logic_reset | 0 | none | | logic | pending: not built |
 | flow_routed, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | | flow | pending: not built |
 
+![LED current and EN through the sequence bench at typ](doc/sequence.png)
+
+The plot shows the sequence bench at typ (schematic), drawn by benches/plot_sequence.py from the typ run of `signoff run` on commit 6efa464, whose circuit and sequence bench are those of fbdf418: twelve pulses 3 us apart through codes 63, 1, 31, 32 and 0 in both ranges, then back-to-back pulses.
+
 The project also holds its own rows on device stress in the enable, disabled and startup benches (lv 1.45 V, hv VDS 3.6 V, hv VGS and VGD 3.3 V) and on hb_drv's outputs. The largest were lv 1.43 V (enable, fast_hot), hv VDS 3.58 V (disabled, slow_cold) and hv VGD 3.29 V (disabled, fast_hot).
 
 ## Using it
@@ -72,7 +76,7 @@ You need ngspice, Python 3, make, the IHP SG13G2 kit under `$PDK_ROOT` and the `
     make sim     # the pulse sequence at the typical corner: each pulse's LED current against its ideal value, and doc/sequence.png
     make test    # everything CI runs: the project's own tests, then signoff run on each configuration in signoff/
 
-CI runs `.ci/run`, which installs what is missing, runs `make test` and prints signoff/pending. A whole run took 36 min (2174 s) of `signoff run` on 8 cores, against the 30 min aim; this miss is listed in signoff/pending.
+CI runs `.ci/run`, which installs what is missing, runs `make test` and prints signoff/pending. On a clean clone with 8 cores, `.ci/run` took 2136 s (36 min), against the 30 min aim; this miss is listed in signoff/pending.
 
 ## Files
 

@@ -36,7 +36,7 @@ ngspice could not find the operating point of hb_core at code 1 from its zero st
 
 ## DC solution of the whole circuit
 
-With EN high, ngspice finds no DC solution of the whole circuit by Newton, gmin stepping or source stepping, at any corner. A full set of node voltages from a converged solution as the starting point converges at once, but only when it covers hb_bias, hb_cgsw and the nets between the blocks, so no small `.nodeset` serves. ngspice's transient fallback, a power-up from zero, does find it, but inside a DC sweep that fallback stops with "timestep too small". The benches were changed to suit: fs reads both ranges from one transient that starts disabled (the disabled circuit converges at once), compliance ramps OUT down at 0.1 V/us in a transient instead of sweeping it, and stability, which needs a DC solution for its AC runs, goes straight to a 3 us power-up (`optran`). The ramp's charging current through the cascode is below 1 uA; the transient compliance gave 0.598 % where the DC sweep gave 0.588 %, and the transient fs figures equal the DC ones to 0.001 % (typ).
+With EN high, ngspice finds no DC solution of the whole circuit by Newton, gmin stepping or source stepping, at any corner. A full set of node voltages from a converged solution as the starting point converges at once, but only when it covers hb_bias, hb_cgsw and the nets between the blocks, so no small `.nodeset` serves. ngspice's transient fallback, a power-up from zero, does find it, but inside a DC sweep that fallback stops with "timestep too small". The benches were changed to suit: fs reads both ranges from one transient that starts disabled (the disabled circuit converges at once), compliance ramps OUT down at 0.1 V/us in a transient instead of sweeping it, and stability, which needs a DC solution for its AC runs, goes straight to a 2 us power-up in steps of at most 2 ns (`optran`); with 5 ns steps that power-up still failed at slow_cold. The startup bench starts each run the same way from its unpowered state, because Newton from scratch diverged there at slow_cold too. The ramp's charging current through the cascode is below 1 uA; the transient compliance gave 0.598 % where the DC sweep gave 0.588 %, and the transient fs figures equal the DC ones to 0.001 % (typ).
 
 ## Newton divergence at the timer edges
 
