@@ -24,8 +24,7 @@ Vens ens 0 pwl(0 0 0.2u 0 0.201u {vdd} 3.0u {vdd} 3.001u 0 3.6u 0 3.601u {vdd})
 Vout outs 0 0.6
 Rout outs out 1
 
-* Each range is read 2.4 us after EN, long after the 1 us settling limit. ngspice finds no DC
-* solution of the enabled circuit by Newton or stepping, but the disabled one converges at once.
+* time steps
 * Each burst of Vtick corners holds the step to 2.5 ns for the enable and disable sequences,
 * where the CASON and SENSE timers switch. A longer step can jump a timer edge, and ngspice's
 * Newton, with no voltage limiting in the MOS model, then diverges.
@@ -35,6 +34,9 @@ Vtick2 tick2 0 pulse(0 1 3.0u 2.5n 2.5n 0 5n 320)
 
 .control
 set num_threads=1
+
+* Read each range 2.4 us after EN, long after the 1 us settling limit. ngspice finds no DC
+* solution of the enabled circuit by Newton or stepping, but the disabled one converges at once.
 run
 let iout = -i(Vout)
 let g = v(xdut.g)

@@ -40,7 +40,7 @@ With EN high, ngspice finds no DC solution of the whole circuit by Newton, gmin 
 
 ## Newton divergence at the timer edges
 
-Transients stopped with "timestep too small" at random places, often 150 to 200 ns after EN, and small changes of options moved the failure. The PSP model of the kit has no voltage limiting, so a Newton iteration can overshoot freely, and ngspice retries a rejected step from the last iterate, not from the accepted point. When a long step jumped the CASON edge, the high-impedance nodes between a current source and an open switch (the timer sources t1s and t2s, t1d, and the slew-source drains fs1 and fs2) swung to tens of volts, then to 1e7 V, and the solution became NaN. The CASON and SENSE timers ramp linearly, so the step control lets the step grow to its maximum right up to the edge. Fix: small kit capacitors hold those five nodes (the timer capacitors grew by 6 and 9 % to keep the delays), and every long transient caps its step at 5 ns. Each alone only lowered the odds (a 1 us reproduction passed 18 of 24 option sets with the capacitors, every set with a step of 3 ns or less).
+Transients stopped with "timestep too small" at random places, often 150 to 200 ns after EN, and small changes of options moved the failure. The PSP model of the kit has no voltage limiting, so a Newton iteration can overshoot freely, and ngspice retries a rejected step from the last iterate, not from the accepted point. When a long step jumped the CASON edge, the high-impedance nodes between a current source and an open switch (the timer sources t1s and t2s, t1d, and the slew-source drains fs1 and fs2) swung to tens of volts, then to 1e7 V, and the solution became NaN. The CASON and SENSE timers ramp linearly, so the step control lets the step grow to its maximum right up to the edge. Fix: small kit capacitors hold those five nodes (the timer capacitors grew by 6 and 9 % to keep the delays), and the benches keep the step short wherever a timer can switch. Most cap it at 5 ns (2 ns in enable and sequence); fs and compliance, whose long stretches are quiet, hold it to 2.5 ns with bursts of source corners through each enable and disable sequence and let it grow to 50 ns elsewhere. Each alone only lowered the odds (a 1 us reproduction passed 18 of 24 option sets with the capacitors, every set with a step of 3 ns or less), and together they still leave 6 to 7 of 30 mismatch samples stopping in fs and linearity, which signoff/pending lists.
 
 ## Loop dead after code 0 at slow_cold
 
