@@ -76,7 +76,7 @@ You need ngspice, Python 3, make, the IHP SG13G2 kit under `$PDK_ROOT` and the `
     make sim     # the pulse sequence at the typical corner: each pulse's LED current against its ideal value, and doc/sequence.png
     make test    # everything CI runs: the project's own tests, then signoff run on each configuration in signoff/
 
-CI runs `.ci/run`, which installs what is missing, runs `make test` and prints signoff/pending. On a clean clone with 8 cores, `.ci/run` took 2136 s (36 min), against the 30 min aim; this miss is listed in signoff/pending.
+CI runs `.ci/run`, which installs what is missing, runs `make test` and prints signoff/pending. On a clean clone with 8 cores, `.ci/run` took 2136 s (commit fbdf418) and 1908 s (commit 868f6a1), 32 to 36 min against the 30 min aim; this miss is listed in signoff/pending.
 
 ## Files
 
