@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 SEQUENCE_RUN = build/signoff/hubeam.sim.sequence/spec/sequence/typ
 
-.PHONY: sim test unit signoff stimulus
+.PHONY: sim test unit signoff stimulus layout layout_plot
 
 # the whole circuit through its pulse sequence at the typical corner
 sim:
@@ -18,7 +18,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff:
+signoff: layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -28,3 +28,11 @@ signoff:
 # pin waveforms of the enable and sequence benches
 stimulus:
 	$(PYTHON) benches/stimulus.py
+
+# the drawn output core: build/gds/hb_core.gds, and its picture
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/hb_core.py build/gds/hb_core.gds
+
+layout_plot: layout
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/plot_hb_core.py build/gds/hb_core.gds doc/hb_core_layout.png

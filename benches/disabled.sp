@@ -32,9 +32,21 @@ run
 write disabled.raw
 let ioff = abs(i(Vdd)) + abs(i(Vled)) + abs(i(Vout))
 meas tran ioff_a avg ioff from=15u to=20u > /dev/null
+let ivdd = abs(i(Vdd))
+let ivled = abs(i(Vled))
+let iout = abs(i(Vout))
+meas tran ivdd_a avg ivdd from=15u to=20u > /dev/null
+meas tran ivled_a avg ivled from=15u to=20u > /dev/null
+meas tran iout_a avg iout from=15u to=20u > /dev/null
 meas tran vcg1_off avg v(xdut.xtop.vcg1) from=28u to=30u > /dev/null
 let ioff_ua = ioff_a*1e6
 echo "cascode gate with VDD at 0 V: $&vcg1_off V"
+let ivdd_ua = ivdd_a*1e6
+let ivled_ua = ivled_a*1e6
+let iout_ua = iout_a*1e6
 echo "ioff_ua = $&ioff_ua"
+echo "ioff_vdd_ua = $&ivdd_ua"
+echo "ioff_vled_ua = $&ivled_ua"
+echo "ioff_out_ua = $&iout_ua"
 .endc
 .end

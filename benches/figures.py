@@ -390,22 +390,37 @@ def sequence(args):
     if len(pulses) != len(steps):
         raise FigureError(f"{args.file}: {len(pulses)} en pulses where {args.steps} lists {len(steps)} steps")
 
-    bad = 0
-    for index, ((code, span), (rise_time, fall_time)) in enumerate(zip(steps, pulses)):
+    # read the LED current 1 us after each en edge
+    measured = []
+    for index, (rise_time, fall_time) in enumerate(pulses):
         label = f"{args.file} pulse {index + 1}"
-
-        # check the LED current 1 us after en
         sample = rise_time + 1e-6
         if sample > times[-1]:
             raise FigureError(f"{label}: record ends before 1 us after en rises")
         if sample > fall_time:
             raise FigureError(f"{label}: en falls before the 1 us sample")
-        measured = value_at(times, current, sample)
+        measured.append(value_at(times, current, sample))
+
+    # A dead code 1 would pass 4 % + 1 LSB, so it must also stand half an LSB above code 0.
+    floors = {}
+    for span in {span for code, span in steps if code == 1}:
+        zeros = [value for (code, other), value in zip(steps, measured) if code == 0 and other == span]
+        if not zeros:
+            raise FigureError(f"{args.steps}: a code-1 pulse in the {span} range needs a code-0 pulse in the same range")
+        floors[span] = max(zeros) + 0.5 * LSB[span]
+
+    bad = 0
+    for index, ((code, span), (rise_time, fall_time)) in enumerate(zip(steps, pulses)):
+        label = f"{args.file} pulse {index + 1}"
+
+        # check the LED current against its code
         ideal = code * LSB[span]
         tolerance = 0.04 * ideal + LSB[span]
         reasons = []
-        if abs(measured - ideal) > tolerance:
+        if abs(measured[index] - ideal) > tolerance:
             reasons.append("current")
+        if code == 1 and measured[index] < floors[span]:
+            reasons.append("code 1 within half an LSB of code 0")
 
         # check the OUT current while off
         start = fall_time + 300e-9
@@ -419,7 +434,7 @@ def sequence(args):
 
         verdict = "bad (" + ", ".join(reasons) + ")" if reasons else "ok"
         bad += 1 if reasons else 0
-        note(f"pulse {index + 1}: code {code} {span}, {measured * 1e3:.5g} mA at 1 us, "
+        note(f"pulse {index + 1}: code {code} {span}, {measured[index] * 1e3:.5g} mA at 1 us, "
              f"ideal {ideal * 1e3:.5g} mA +/- {tolerance * 1e3:.4g} mA, off-state peak {leak * 1e6:.4g} uA, {verdict}")
     return [("bad_steps", bad)]
 

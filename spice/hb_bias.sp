@@ -71,7 +71,7 @@ XPR   vpr  vpr  VLED VLED sg13_hv_pmos w=4u l=1u ng=1 m=2
 
 * VCG replica
 XPCG  VCGF vpr  VLED VLED sg13_hv_pmos w=4u l=1u ng=1 m=5  ; 25 uA through the level-shift diode in hb_cgsw
-XMR   VCG  VCG  vcgs VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=1 ; cascode density 6.2 uA/um, narrowest finger within 20 mV of its 20 um ones
+XMR   VCG  VCG  vcgs VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1 ; cascode density 12.6 uA/um
 XRR0  vcgs rr1  VSS rppd w=1u l=19.6u b=0 m=1              ; two VY segments at 2.5 times its current
 XRR1  rr1  VSS  VSS rppd w=1u l=19.6u b=0 m=1
 

@@ -508,6 +508,32 @@ class SequenceTest(FiguresCase):
         self.assertEqual(found["bad_steps"], 1)
         self.assertIn("bad (current)", output.splitlines()[1])
 
+    def test_dead_code_one(self):
+        # A dead code 1 lies within 4 % + 1 LSB of its ideal, so only the code-0 bound catches it
+        pulses = [(0.5e-6, 0.0, []), (3.5e-6, 0.0, []), (6.5e-6, 0.4e-3, []), (9.5e-6, 0.0, [])]
+        path = self.write_table("dead.txt", self.columns, sequence_rows(pulses))
+        steps = self.write_text("dead_steps.txt", "0 lo\n1 lo\n1 hi\n0 hi\n")
+        found, output = self.figures(["bad_steps"], "sequence", path, "--steps", steps)
+        self.assertEqual(found["bad_steps"], 1)
+        lines = [line for line in output.splitlines() if line.startswith("pulse ")]
+        self.assertIn("bad (code 1 within half an LSB of code 0)", lines[1])
+        self.assertTrue(lines[2].endswith("ok"))
+
+    def test_code_one_floor_in_both_orders(self):
+        # Code 1 at 0.19 mA stands 0.45 LSB above a 0.1 mA code 0 and 0.55 LSB above a 0.08 mA one;
+        # the higher code 0 sets the floor, whichever pulse comes first
+        for order in ((0.1e-3, 0.08e-3), (0.08e-3, 0.1e-3)):
+            pulses = [(0.5e-6, order[0], []), (3.5e-6, 0.19e-3, []), (6.5e-6, order[1], []), (9.5e-6, 0.4e-3, [])]
+            path = self.write_table("floor.txt", self.columns, sequence_rows(pulses))
+            steps = self.write_text("floor_steps.txt", "0 lo\n1 lo\n0 lo\n1 hi\n")
+            with self.subTest(order=order):
+                self.assert_fails("code-1 pulse in the hi range", "sequence", path, "--steps", steps)
+            steps = self.write_text("floor_steps.txt", "0 lo\n1 lo\n0 lo\n2 lo\n")
+            found, output = self.figures(["bad_steps"], "sequence", path, "--steps", steps)
+            with self.subTest(order=order):
+                self.assertEqual(found["bad_steps"], 1)
+                self.assertIn("code 1 within half an LSB", output)
+
     def test_step_count_mismatch_fails(self):
         steps = self.write_text("three.txt", "63 lo\n32 hi\n31 lo\n")
         self.assert_fails("4 en pulses where", "sequence", self.standard(), "--steps", steps)
