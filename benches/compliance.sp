@@ -27,9 +27,9 @@ Rout outs out 1
 
 * The burst of Vtick corners holds the step to 2.5 ns through the enable sequence, where the
 * CASON and SENSE timers switch. A longer step can jump a timer edge, and ngspice's Newton, with
-* no voltage limiting in the MOS model, then diverges. The 10 ps width matters: ngspice sets no
+* no voltage limiting in the MOS model, then diverges. The flat top matters: ngspice sets no
 * breakpoints at the corners of a pulse of zero width.
-Vtick tick 0 pulse(0 1 0.1u 2.49n 2.49n 0.01n 5n 200)
+Vtick tick 0 pulse(0 1 0.1u 2.5n 2.5n 2.5n 10n 100)
 .tran 2n 31u 0 50n
 
 .control

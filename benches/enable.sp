@@ -14,7 +14,9 @@ Vled vled 0 {vled}
 Vbat bat 0 {vled}
 Xled bat out led_ppg
 
-.tran 0.5n {tstop} 0 2n
+* The step may grow to 20 ns. The pin file's bursts hold it near 2.5 ns through every enable
+* sequence and turn-off, where the timers inside hb_cgsw switch and the edges are measured.
+.tran 0.5n {tstop} 0 20n
 
 .control
 set num_threads=1

@@ -361,6 +361,34 @@ def startup(args):
     return [("settle_ns", worst * NS)]
 
 
+# Restart after a short code-0 window
+
+def restart(args):
+    table = read_table(args.file, ["time", "iled", "zero"], scale="time")
+    times, current = table["time"], table["iled"]
+    windows = find_pulses(args.file, times, table["zero"])
+    if not windows:
+        raise FigureError(f"{args.file}: no code-0 window")
+
+    worst = None
+    for index, (start, end) in enumerate(windows):
+        label = f"{args.file} window {index + 1}"
+        stop = times[-1] if index + 1 == len(windows) else windows[index + 1][0]
+        if stop - FINAL_WINDOW < end:
+            raise FigureError(f"{label}: less than {FINAL_WINDOW * NS:g} ns after the window to take the final current")
+        final = mean_over(times, current, stop - FINAL_WINDOW, stop)
+        if final <= 0:
+            raise FigureError(f"{label}: final LED current {final:.4g} A is not positive")
+
+        # settling from the end of the window
+        outside = last_outside(window(times, current, end, stop), 0.99 * final, 1.01 * final)
+        settle = 0.0 if outside is None else outside - end
+        note(f"window {index + 1}: {(end - start) * NS:.4g} ns of code 0, final {final * 1e3:.5g} mA, "
+             f"settle {settle * NS:.4g} ns")
+        worst = settle if worst is None else max(worst, settle)
+    return [("restart_settle_ns", worst * NS)]
+
+
 # Sequence
 
 def read_steps(path):
@@ -492,6 +520,10 @@ def build_parser():
     command.add_argument("--ideal", type=float, required=True, metavar="AMPS")
     command.add_argument("files", nargs="+", metavar="FILE")
     command.set_defaults(handler=startup)
+
+    command = commands.add_parser("restart", help="settling after short code-0 windows")
+    command.add_argument("file")
+    command.set_defaults(handler=restart)
 
     command = commands.add_parser("sequence", help="bad pulses of a code sequence")
     command.add_argument("file")

@@ -25,12 +25,12 @@ Vout outs 0 0.6
 Rout outs out 1
 
 * time steps
-* Each burst of Vtick corners holds the step to 2.5 ns for the enable and disable sequences,
+* Each burst of Vtick corners holds the step to 2.5 ns or less for the enable and disable sequences,
 * where the CASON and SENSE timers switch. A longer step can jump a timer edge, and ngspice's
-* Newton, with no voltage limiting in the MOS model, then diverges. The 10 ps width matters:
+* Newton, with no voltage limiting in the MOS model, then diverges. The flat top matters:
 * ngspice sets no breakpoints at the corners of a pulse of zero width.
-Vtick1 tick1 0 pulse(0 1 0.2u 2.49n 2.49n 0.01n 5n 200)
-Vtick2 tick2 0 pulse(0 1 3.0u 2.49n 2.49n 0.01n 5n 320)
+Vtick1 tick1 0 pulse(0 1 0.2u 2.5n 2.5n 2.5n 10n 100)
+Vtick2 tick2 0 pulse(0 1 3.0u 2.5n 2.5n 2.5n 10n 160)
 .tran 1n 6.4u 0 50n
 
 .control

@@ -20,9 +20,10 @@ Vtstart tstart 0 {tstart}
 Vdwell dwell 0 {dwell}
 Vrecover recover 0 {recover}
 
-* The step is capped at 5 ns because a longer one can jump a timer edge inside hb_cgsw, and
-* ngspice's Newton, with no voltage limiting in the MOS model, then diverges.
-.tran 1n {tstop} 0 5n
+* The step may grow to 20 ns between code steps. Near the timer edges inside hb_cgsw the pin file's
+* bursts hold it near 2.5 ns, because a longer step can jump an edge, and ngspice's Newton, with
+* no voltage limiting in the MOS model, then diverges.
+.tran 1n {tstop} 0 20n
 
 .control
 set num_threads=1

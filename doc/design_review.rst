@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reviewers who had no part in it and worked only from the requirements and the plan. They worked concrete cases through it by hand and reported the faults below, each with the case that shows it. A second review of the plan later added the cases R2-1 to R2-4, and a review of the changes made while building the first circuit (code 0 as a full turn-off, the supply detectors, the park reference on the IREF mirrors' common source, the R hold and the timer-node capacitors) added R3-1 and R3-2. The plan was fixed before the first circuit; the last column names the test or run of this project that now covers each line.
+The architecture was reviewed before any circuit was designed, by reviewers who had no part in it and worked only from the requirements and the plan. They worked concrete cases through it by hand and reported the faults below, each with the case that shows it. A second review of the plan later added the cases R2-1 to R2-4, and a review of the changes made while building the first circuit (code 0 as a full turn-off, the supply detectors, the park reference on the IREF mirrors' common source, the R hold and the timer-node capacitors) added R3-1 and R3-2. A review of the whole first circuit, from its netlists, a clean-clone CI run and waveforms at slow_cold, added R4-1 to R4-5. The change that followed it (the bias reference held on VSS, the park level from a diode of cascode fingers, the halved cascode and the shorter output unit, the reset CASON timer) was reviewed before it was built, by a reviewer who had no part in it and rebuilt the change from its description, and added R5-1 to R5-5. The design notes describe each change as built. The plan was fixed before the first circuit; the last column names the test or run of this project that now covers each line.
 
 .. list-table::
    :header-rows: 1
@@ -75,10 +75,60 @@ The architecture was reviewed before any circuit was designed, by reviewers who 
    * - R3-1
      - EN high, code 63 high range, then code 0 for 80 ns and back to 63, slow_cold: the turn-off has not discharged the CASON timer, so CASON fires at once on return, SENSE moves to X about 200 ns later while G is still near 0.05 V, X rises to 0.96 V, and the LED current settles 1128 ns after the code returns. Windows of 20 to 60 ns settle in 470 to 741 ns.
      - Moderate
-     - None yet. The control logic keeps the code stable while EN is high, so it never makes this window. The fix is to reset the CASON timer when hold rises, with its own timer for BIASEN, so every restart runs the full delay.
-     - Not covered by a bench yet: listed in signoff/pending (case_short_code0)
+     - The CASON timer is reset within 10 ns whenever hold rises, and BIASEN has a timer of its own, so every restart runs the whole delay. The restart bench settles in 457 ns at slow_cold after windows of 20, 80 and 40 ns, against 1295 ns before the fix.
+     - restart bench (project row restart and its goal, every corner)
    * - R3-2
      - EN low: IREF rides on the park level and sits at 0.86 V (fast_hot) to 1.01 V (slow_hot), and up to 1.11 V at slow_cold just after EN falls, where the plan gives about 0.5 V. A reference generator on VDD cannot source 10 uA there. The park level itself is 0.302 V at ff, -40 C, so 0.7 % less IREF puts the off cascode's gate-drain voltage past 3.3 V with OUT at 3.6 V.
      - Moderate
-     - None yet. Either the pin table must state an IREF compliance of at least 1.15 V at VDD 1.08 V, with the benches feeding IREF to match, or the park level must come from a source that does not ride on IREF.
-     - Not covered by a bench yet: listed in signoff/pending (case_iref_compliance)
+     - The IREF diode and every mirror have their sources on VSS in every state, so IREF stays on its diode (0.51 to 0.63 V through every enable and disable). The park level comes from its own diode of cascode fingers fed from VLED (R5-1).
+     - every transient bench (IREF is no longer switched); disabled bench, which prints the largest hv gate-drain voltage
+   * - R4-1
+     - 30 fs and 30 linearity mismatch samples at typ: 12 stop with "trouble with node iref", each 75 to 230 ns after EN rises or falls or after code 0.
+     - Serious
+     - The step bursts that should hold the step near 2.5 ns at the timer edges were pulses of zero width, for which ngspice sets no breakpoints, so steps of 5 to 8 ns jumped the CASON edge. The bursts now have flat tops, and linearity has them too. IREF is also held on its diode (R3-2).
+     - fs and linearity with 30 samples, every run finishing
+   * - R4-2
+     - Disabled, fast_hot, OUT 3.6 V, cascode gate 0.30 V: one slice leaks 2.69 uA, so the two slices alone exceed the budget.
+     - Serious
+     - The cascode is halved to 1000 um in 20 um fingers and the output unit is 5.66 by 0.7 um (4 um2, 8 squares). The disabled bench reads 4.39 uA at fast_hot (OUT 3.38, VDD 0.48, VLED 0.52 uA).
+     - disabled bench, which prints the VDD, VLED and OUT currents apart
+   * - R4-3
+     - Enable at slow_cold, code 63 high range: R winds up while G is held, G starts late, the LED current peaks at +24 %, and the handover from VY to X steps it by -2.6 %.
+     - Moderate
+     - Open. The causes are located (the first stage's output starts at VDD and reaches its floor before G moves, so G overshoots while R is wound up; at low codes X sits above VY before SENSE), and the attempts so far are in the design notes.
+     - enable bench peak_pct; listed in signoff/pending (enable_peak)
+   * - R4-4
+     - make sim on a fresh machine stops at its plot, because matplotlib is not installed.
+     - Moderate
+     - .ci/run and the README's set-up install matplotlib, and CI draws the plot from the typical sequence run it has just made.
+     - .ci/run
+   * - R4-5
+     - The sequence check accepts 4 % plus 1 LSB, so a code-1 pulse of 0 mA passes.
+     - Moderate
+     - A code-1 pulse must also stand half an LSB above the code-0 pulse of its range.
+     - tests of benches/figures.py sequence with a dead code-1 pulse and with the floor in both orders
+   * - R5-1
+     - PARK fed from VDD through a kit rhigh resistor: with ff devices at 85 C and OUT at 3.6 V, PARK is 0.310 V at bcs passives but 0.291 V at wcs and 0.281 V with VDD at 1.08 V, so the off cascode's gate-drain voltage reaches 3.31 to 3.32 V. While VDD ramps down, PARK follows it with the switches still on (3.301 V at fast_hot). A feed large enough for 0.30 V everywhere gives 5.70 uA of disabled current at fast_hot.
+     - Serious
+     - The feed now comes from VLED, so PARK stays put while VDD ramps, and it is set for 0.307 V at fast_hot (disabled bench, 3.293 V gate-drain). The resistor spread remains: ff devices with wcs passives give 0.286 V, 3.314 V with OUT at 3.6 V, which the crossings list.
+     - disabled bench at every corner (VDD ramped to 0 V); make crossings
+   * - R5-2
+     - The new BIASEN timer node has only its 5 uA sink, which stops with the bias, so the node floats and settles mid-rail: the disabled bench at fast_hot draws 229 uA.
+     - Serious
+     - The node is reset by the bias-off signal, as the CASON timer is.
+     - disabled bench (4.39 uA at fast_hot)
+   * - R5-3
+     - The switch from each gate to PARK has its source on PARK and its gate at VDD, so it passes 7 pA at ss and -40 C. EN falling kicks VCG1 to 1.94 V, and at slow_cold the gate stays at 1.87 V for 1.5 us, X rests at 1.15 V, and the next pulse conducts before CASON (+36 %).
+     - Moderate
+     - While the bias runs, each off gate is pulled to VY (0.25 V, below PARK at every corner) by an hv switch whose source is on VY. At slow_cold the gate falls from 1.63 V to 0.38 V within the 85 ns of BIASEN after EN falls. The PARK switch then only holds the level, reached from below.
+     - enable bench at every corner
+   * - R5-4
+     - Sequence at fast_hot: the code-0 pulse reads 5.04 uA at 300 ns after EN falls, a 2.2 uA spike from the code edges while EN is low on a floor of 2.8 to 3.8 uA.
+     - Moderate
+     - As built, with the gates pulled to VY while the bias runs, the sequence bench at fast_hot has no bad pulse.
+     - sequence bench (function row, every corner)
+   * - R5-5
+     - The halved cascode gate with an unchanged 35 uA slew source reaches VCG in 50 ns while G is still settling, and the peak at typ grows from +3.7 to +13.1 %.
+     - Minor
+     - The slew sources are scaled to 20 uA. The enable peak stays open (R4-3).
+     - enable bench peak_pct

@@ -1,30 +1,22 @@
 * Hubeam bias
 
-.subckt hb_bias VDD VLED VSS IREF ENI ENB VBP VBPC IBEA VY VCG VCGF VBNC VBPD SUPPLYOK BIASEN VMID
+.subckt hb_bias VDD VLED VSS IREF ENI ENB VBP VBPC IBEA VY VCG VCGF VBNC VBPD SUPPLYOK BIASEN VMID PARK
 
 * reference diode
-* Every IREF mirror returns to nsrc, which BIASEN ties to VSS. While the bias is off, IREF alone flows from nsrc through the park resistor, so the park level costs no supply current.
-* The gate capacitor returns to nsrc too, so IREF drops with nsrc at enable. Returned to VSS it held the mirror gates 0.34 V high, and the surge kicked npc to 1.9 V and VCG to 1.7 V.
-XMREF IREF IREF nsrc VSS sg13_lv_nmos w=4u l=8u ng=1 m=1   ; 32 um2 unit, 10 uA near 0.53 V, stays on while disabled
-XCREF IREF nsrc cap_cmim w=45u l=45u m=1                    ; 3 pF soaks up the switch kicks on the mirror gates
+XMREF IREF IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 32 um2 unit, 10 uA near 0.53 V, stays on while disabled
+XCREF IREF VSS cap_cmim w=45u l=45u m=1                     ; 3 pF against the drain-switch kicks
 
-* enable kick
-* At enable kk drops from IREF to VSS and pulls IREF down by the body effect of the park level, about 40 mV, which the mirrors would otherwise carry as a 30 % overshoot for 100 ns. While disabled kk follows IREF, so supply ramps do not move the park.
-XCKK  IREF kk   cap_cmim w=21u l=21u m=1                    ; 0.66 pF
-XKKP  kk   BIASEN IREF IREF sg13_lv_pmos w=1u l=0.13u ng=1 m=1 ; well on IREF, so a dead VDD draws nothing from it
-XKKN  kk   BIASEN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-
-* park reference
-XSRC  nsrc BIASEN VSS VSS sg13_lv_nmos w=20u l=0.13u ng=2 m=1 ; a few mV at 62 uA, common to every mirror
-XRPK  nsrc VSS  VSS rppd w=1u l=132u b=0 m=1               ; 34 kohm, 0.30 V at the low resistor corner and -40 C
-XPKS  VCG  biasenb nsrc VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1 ; VCG carries the park level to hb_cgsw while the bias is off, lv because hv is too weak at -40 C
+* park level
+* The cascode gates sit on PARK while the bias is off. The diode is made of cascode fingers, so an off cascode leaks a fixed multiple of the feed at any corner. The feed comes from VLED, so PARK stays put while VDD ramps, and it is set for 0.31 V at fast_hot, where an off cascode sees OUT at 3.6 V.
+XRPK  VLED PARK VSS rhigh w=0.5u l=3230u b=0 m=1            ; about 9 Mohm, 0.48 uA at fast_hot
+XDPK  PARK PARK VSS VSS sg13_hv_nmos w=400u l=0.6u ng=20 m=1 ; cascode fingers
 
 * sinks to the DAC and EA
-XMBP  nbp  IREF nsrc VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA into the DAC diode, sets full scale
+XMBP  nbp  IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA into the DAC diode, sets full scale
 XSBP  VBP  ENI  nbp VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; minimum L leaks least when off
-XMEA  nea  IREF nsrc VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA EA bias
+XMEA  nea  IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA EA bias
 XSEA  IBEA ENI  nea VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMPC  npc  IREF nsrc VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA as hb_dac asks, m counts 10 uA cells
+XMPC  npc  IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA as hb_dac asks, m counts 10 uA cells
 XSPC  VBPC ENI  npc VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * park the DAC diodes at VDD
@@ -37,7 +29,7 @@ XPBE  biasenb BIASEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XNBE  biasenb BIASEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * PMOS reference
-XMPB  npb  IREF nsrc VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA, same cell as the VLED feed
+XMPB  npb  IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA, same cell as the VLED feed
 XSPB  VBPD BIASEN npb VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XPB   VBPD VBPD VDD VDD sg13_lv_pmos w=16u l=2u ng=1 m=1   ; 32 um2, VSG near 0.65 V
 XUPB  VBPD BIASEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -64,14 +56,14 @@ XDYD  vyd  biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XDY   VY   biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * VLED reference
-XMRP  nrp  IREF nsrc VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA, tracks the VY current
+XMRP  nrp  IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA, tracks the VY current
 XSRP  nrs  BIASEN nrp VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XCRP  vpr  VMID nrs VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1  ; gate on VMID bounds VGD and the lv drain, wide for headroom at VLED 2.7 V
 XPR   vpr  vpr  VLED VLED sg13_hv_pmos w=4u l=1u ng=1 m=2
 
 * VCG replica
 XPCG  VCGF vpr  VLED VLED sg13_hv_pmos w=4u l=1u ng=1 m=5  ; 25 uA through the level-shift diode in hb_cgsw
-XMR   VCG  VCG  vcgs VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1 ; cascode density 12.6 uA/um
+XMR   VCG  VCG  vcgs VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
 XRR0  vcgs rr1  VSS rppd w=1u l=19.6u b=0 m=1              ; two VY segments at 2.5 times its current
 XRR1  rr1  VSS  VSS rppd w=1u l=19.6u b=0 m=1
 

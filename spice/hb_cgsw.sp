@@ -1,6 +1,6 @@
 * Hubeam cascode-gate switch
 
-.subckt hb_cgsw VLED VDD VSS ENI RNGI VCG VCG1 VCG2 SENSE SENSEB VCGF VBNC VBPD SUPPLYOK BIASEN VMID
+.subckt hb_cgsw VLED VDD VSS ENI RNGI VCG VCG1 VCG2 SENSE SENSEB VCGF VBNC VBPD SUPPLYOK BIASEN VMID PARK VY
 
 * hold while disabled or a supply low
 * In the hold, slice-select and clamp stacks the input that switches while the other is off sits at the rail end and is narrow, so its edge couples little into the floating inner node. Equal devices let that node swing 0.15 V past the rail.
@@ -25,20 +25,28 @@ XPT1  t1s   VBPD  VDD   VDD sg13_lv_pmos w=4u l=4u ng=1 m=1    ; 1.25 uA from th
 XCT1S t1s   VSS   cap_cmim w=5u l=5u m=1                        ; holds the source node while the switch is open, so Newton cannot swing it
 XST1  t1    hold  t1s   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1  ; its drain charge lifts t1 by about 20 mV at the start
 XKT1  t1s   holdn VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 ; holds the idle source node at VDD, which VBPD's rise at bias-off kicked to 1.54 V
-XDT1  t1    hold  t1d   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMT1  t1d   VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1     ; 5 uA discharge keeps the bias on about 90 ns after EN falls
-XCT1D t1d   VSS   cap_cmim w=5u l=5u m=1
-XRT1  t1    biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XRT1  t1    hold  VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1  ; resets within 10 ns of hold, so every restart runs the whole delay
 XCT1  t1    VSS   cap_cmim w=19.6u l=19.6u m=1                  ; 0.58 pF, 6 % more for the charge XCT1S shares at the start
 XPC1  t1b   t1    VDD   VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
 XNC1  t1b   t1    VSS   VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 
+* bias hold timer
+* t3 follows hold at once and falls slowly after it, so BIASEN keeps the bias on about 90 ns after EN falls, which covers the gate fall.
+XPT3  t3    hold  VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XDT3  t3    hold  t3d   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMT3  t3d   VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1     ; 5 uA discharge
+XCT3D t3d   VSS   cap_cmim w=5u l=5u m=1
+XRT3  t3    biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XCT3  t3    VSS   cap_cmim w=19.6u l=19.6u m=1                  ; 0.58 pF
+XPC3  t3b   t3    VDD   VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
+XNC3  t3b   t3    VSS   VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+
 * bias enable
-* BIASEN holds the bias on while T1 discharges, about 90 ns after EN falls, which covers the gate fall.
+* BIASEN is EN or t3.
 XPB1  BIASEN enoff VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XPB2  BIASEN t1b  VDD   VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XPB2  BIASEN t3b  VDD   VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XNB1  BIASEN enoff nbias VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XNB2  nbias t1b   VSS   VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XNB2  nbias t3b   VSS   VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XPB3  biasenb BIASEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XNB3  biasenb BIASEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
@@ -133,7 +141,7 @@ XLM1  lbn1  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1
 XLU1  ls1   lb1   VLED  VLED sg13_hv_pmos w=0.5u l=4u ng=1 m=1  ; holds the slew source off before CASON; weak, a strong one stalls the DC solution
 
 * slice 1 gate drive
-XPF1  fs1   ls1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=7    ; 35 uA slew current sets the gate rise
+XPF1  fs1   ls1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=4    ; 20 uA slew current sets the gate rise of the 1000 um cascode
 XFC1  fd1   VMID  fs1   VLED sg13_hv_pmos w=14u l=0.6u ng=2 m=1 ; gate on VMID keeps the slew source's VGD under 3 V
 XCF1  fs1   VLED  cap_cmim w=5u l=5u m=1                        ; holds the slew source's drain while its cascode is off
 XMF1  fd1   VCGF  VCG1  VSS sg13_hv_nmos w=16u l=0.6u ng=2 m=1  ; narrower than the level shift, offsets its larger VDS
@@ -141,12 +149,9 @@ XBC1  VCG1  cason bn1   VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=1
 XBN1  bn1   VBNC  VSS   VSS sg13_lv_nmos w=4u l=8u ng=1 m=1     ; 10 uA follower bias
 
 * slice 1 park
-XPD1  np1   pd1   VSS   VSS sg13_hv_nmos w=20u l=0.6u ng=2 m=1
-XPK1  VCG1  VCG1  np1   VSS sg13_hv_nmos w=200u l=0.6u ng=10 m=1 ; cascode fingers, a tenth of its width
-XPG1  VCG1  biasenb VCG  VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1   ; ties the gate to the park level on VCG while the bias is off
-XPU1  pu1   lb1   VLED  VLED sg13_hv_pmos w=2u l=2.5u ng=1 m=1  ; 2 uA into the clamp, the cascode then leaks 20 uA
-XUC1  VCG1  VMID  pu1   VLED sg13_hv_pmos w=2u l=0.6u ng=1 m=1
-XRU1  pu1   VMID  VSS   rhigh w=0.5u l=676u b=0 m=1          ; holds the cascode node at VMID while the pull-up is off, ngspice diverges on it floating
+* While the bias runs, an off gate is pulled to VY, below PARK at every corner, so that it meets PARK from below once the bias stops.
+XPW1  VCG1  pd1   VY    VSS sg13_hv_nmos w=40u l=0.6u ng=2 m=1  ; the falling edge
+XPG1  VCG1  biasenb PARK  VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=1   ; holds the gate on PARK while the bias is off
 XHP11 hp11  hp11  VLED  VLED sg13_hv_pmos w=0.5u l=8u ng=1 m=1  ; VLED-only hold near VLED/4, six diodes over two, long so that little reaches the park at 85 C
 XHP12 hp12  hp12  hp11  hp11 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
 XHP13 hp13  hp13  hp12  hp12 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
@@ -169,7 +174,7 @@ XLM2  lbn2  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1
 XLU2  ls2   lb2   VLED  VLED sg13_hv_pmos w=0.5u l=4u ng=1 m=1
 
 * slice 2 gate drive
-XPF2  fs2   ls2   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=7
+XPF2  fs2   ls2   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=4
 XFC2  fd2   VMID  fs2   VLED sg13_hv_pmos w=14u l=0.6u ng=2 m=1
 XCF2  fs2   VLED  cap_cmim w=5u l=5u m=1
 XMF2  fd2   VCGF  VCG2  VSS sg13_hv_nmos w=16u l=0.6u ng=2 m=1
@@ -177,12 +182,9 @@ XBC2  VCG2  on2   bn2   VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=1
 XBN2  bn2   VBNC  VSS   VSS sg13_lv_nmos w=4u l=8u ng=1 m=1
 
 * slice 2 park
-XPD2  np2   pd2   VSS   VSS sg13_hv_nmos w=20u l=0.6u ng=2 m=1
-XPK2  VCG2  VCG2  np2   VSS sg13_hv_nmos w=200u l=0.6u ng=10 m=1
-XPG2  VCG2  biasenb VCG  VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-XPU2  pu2   lb2   VLED  VLED sg13_hv_pmos w=2u l=2.5u ng=1 m=1
-XUC2  VCG2  VMID  pu2   VLED sg13_hv_pmos w=2u l=0.6u ng=1 m=1
-XRU2  pu2   VMID  VSS   rhigh w=0.5u l=676u b=0 m=1
+* While the bias runs, an off gate is pulled to VY, below PARK at every corner, so that it meets PARK from below once the bias stops.
+XPW2  VCG2  pd2   VY    VSS sg13_hv_nmos w=40u l=0.6u ng=2 m=1  ; the falling edge
+XPG2  VCG2  biasenb PARK  VSS sg13_hv_nmos w=4u l=0.6u ng=1 m=1   ; holds the gate on PARK while the bias is off
 XHP21 hp21  hp21  VLED  VLED sg13_hv_pmos w=0.5u l=8u ng=1 m=1
 XHP22 hp22  hp22  hp21  hp21 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
 XHP23 hp23  hp23  hp22  hp22 sg13_hv_pmos w=0.5u l=8u ng=1 m=1

@@ -453,6 +453,63 @@ class StartupTest(FiguresCase):
         self.assert_fails("never becomes valid", "startup", "--ideal", str(IDEAL), path)
 
 
+# Restart
+
+def restart_rows(windows, level=25.2e-3, end=6e-6, step=1e-9):
+    # Each window: code 0 from start for its length, the current off during it and back
+    # with a first-order tail of tau after it
+    rows = []
+    for t in samples(end, step):
+        zero = sum(enable(t, start, start + length) for start, length, _ in windows)
+        iled = level
+        for start, length, tau in windows:
+            stop = start + length
+            if start < t <= stop:
+                iled = 0.0
+            elif t > stop and all(t <= other or other <= start for other, _, _ in windows):
+                iled = level * (1 - math.exp(-(t - stop) / tau))
+        rows.append((t, iled, zero))
+    return rows
+
+
+class RestartTest(FiguresCase):
+    title = "restart"
+    columns = ["time", "iled", "zero"]
+
+    def test_first_order_tail(self):
+        path = self.write_table("one.txt", self.columns, restart_rows([(1e-6, 40e-9, 60e-9)]))
+        found, _ = self.figures(["restart_settle_ns"], "restart", path)
+        self.assertAlmostEqual(found["restart_settle_ns"], 60 * LN100, delta=0.5)
+
+    def test_worst_in_both_orders(self):
+        for taus in ((30e-9, 90e-9), (90e-9, 30e-9)):
+            windows = [(1e-6, 20e-9, taus[0]), (3e-6, 80e-9, taus[1])]
+            path = self.write_table("two.txt", self.columns, restart_rows(windows))
+            found, output = self.figures(["restart_settle_ns"], "restart", path)
+            with self.subTest(taus=taus):
+                self.assertAlmostEqual(found["restart_settle_ns"], 90 * LN100, delta=0.5)
+                self.assertEqual(output.count("window "), 2)
+
+    def test_no_window_fails(self):
+        rows = [(t, 25.2e-3, 0.0) for t in samples(2e-6, 5e-9)]
+        path = self.write_table("none.txt", self.columns, rows)
+        self.assert_fails("never rises", "restart", path)
+
+    def test_dead_output_fails(self):
+        rows = [(t, 0.0, zero) for t, _, zero in restart_rows([(1e-6, 40e-9, 60e-9)], step=5e-9)]
+        path = self.write_table("dead.txt", self.columns, rows)
+        self.assert_fails("not positive", "restart", path)
+
+    def test_record_ending_in_window_fails(self):
+        path = self.write_table("cut.txt", self.columns, restart_rows([(1e-6, 40e-9, 60e-9)], end=1.06e-6))
+        self.assert_fails("less than 50 ns", "restart", path)
+
+    def test_missing_column_fails(self):
+        rows = [(t, iled) for t, iled, _ in restart_rows([(1e-6, 40e-9, 60e-9)], step=5e-9)]
+        path = self.write_table("nozero.txt", ["time", "iled"], rows)
+        self.assert_fails("no column zero", "restart", path)
+
+
 # Sequence
 
 def sequence_rows(pulses, end=13e-6, step=1e-9):

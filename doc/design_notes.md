@@ -40,7 +40,11 @@ With EN high, ngspice finds no DC solution of the whole circuit by Newton, gmin 
 
 ## Newton divergence at the timer edges
 
-Transients stopped with "timestep too small" at random places, often 150 to 200 ns after EN, and small changes of options moved the failure. The PSP model of the kit has no voltage limiting, so a Newton iteration can overshoot freely, and ngspice retries a rejected step from the last iterate, not from the accepted point. When a long step jumped the CASON edge, the high-impedance nodes between a current source and an open switch (the timer sources t1s and t2s, t1d, and the slew-source drains fs1 and fs2) swung to tens of volts, then to 1e7 V, and the solution became NaN. The CASON and SENSE timers ramp linearly, so the step control lets the step grow to its maximum right up to the edge. Fix: small kit capacitors hold those five nodes (the timer capacitors grew by 6 and 9 % to keep the delays), and the benches keep the step short wherever a timer can switch. Most cap it at 5 ns (2 ns in enable and sequence); fs and compliance, whose long stretches are quiet, hold it to 2.5 ns with bursts of source corners through each enable and disable sequence and let it grow to 50 ns elsewhere. Each alone only lowered the odds (a 1 us reproduction passed 18 of 24 option sets with the capacitors, every set with a step of 3 ns or less), and together they still leave 6 to 7 of 30 mismatch samples stopping in fs and linearity, which signoff/pending lists.
+Transients stopped with "timestep too small" at random places, often 150 to 200 ns after EN, and small changes of options moved the failure. The PSP model of the kit has no voltage limiting, so a Newton iteration can overshoot freely, and ngspice retries a rejected step from the last iterate, not from the accepted point. When a long step jumped the CASON edge, the high-impedance nodes between a current source and an open switch (the timer sources t1s and t2s, t1d, and the slew-source drains fs1 and fs2) swung to tens of volts, then to 1e7 V, and the solution became NaN. The CASON and SENSE timers ramp linearly, so the step control lets the step grow to its maximum right up to the edge. Fix: small kit capacitors hold those five nodes (the timer capacitors grew by 6 and 9 % to keep the delays), and the benches keep the step short wherever a timer can switch. Most cap it at 5 ns (2 ns in enable and sequence). fs and compliance let it grow to 50 ns in their quiet stretches and hold it near 2.5 ns with bursts of source corners through each enable and disable sequence.
+
+## Step bursts that set no breakpoints
+
+Even with the node capacitors, 7 of 30 fs mismatch samples at typ stopped, every one with "trouble with node iref", 210 to 370 ns after EN, just as the CASON timer crossed its inverter's threshold. The node was a red herring. In a stopped sample the accepted steps before the failure were 5 to 8 ns long, although the fs bench holds the step to 2.5 ns there with a burst of pulse corners. The burst pulses had zero width, and ngspice 45 sets no breakpoints at the corners of a zero-width pulse (a test deck with 400 such corners in 1 us took 52 time points). With a flat top every corner is a breakpoint, and all 30 samples of fs ran to their end (fs at typ, -1.90 to +2.72 % over 30 samples). The bursts now have 2.5 ns ramps and tops, 10 ns a period; a first try with 10 ps tops worked too but took four times the time points, because ngspice shortens the step after every breakpoint. The same bursts went into compliance, and into linearity around its three enable sequences, where they replaced a 5 ns cap on the whole 53 us run. Changing options instead (gmin 1e-11, vntol, trtol) only moved the failures to other samples (gmin 1e-11 stopped 9 of 30).
 
 ## Loop dead after code 0 at slow_cold
 
@@ -57,3 +61,53 @@ With VDD up first and VLED ramping later, the CASON and SENSE delays expired bef
 ## Mirrors overdriven at enable
 
 The enable bench showed 1.92 V on the drain of an IREF mirror in hb_bias (typ), past the 1.45 V transient limit. The 1 pF capacitor on IREF returned to VSS, so when BIASEN pulled the common mirror source nsrc from the 0.34 V park level to VSS, IREF stayed high for a while and overdrove every mirror; VCG rose to 1.7 V with it. Fix: the capacitor returns to nsrc, so IREF follows nsrc, and a switched 0.66 pF capacitor cancels the remaining body-effect step. The largest lv voltage in the enable bench fell to 1.35 V at typ.
+
+## Off leakage of the output path
+
+With EN low, OUT at 3.6 V and the cascode gates parked at 0.31 V, the disabled current at fast_hot was 6.48 uA, of which 5.95 uA came in through OUT. An off slice is a stack: the hv cascode at a gate-source voltage of about 0.28 V feeds X, and the 100 output units with their gates at VSS drain it, so X settles near 23 mV where both carry the same current. The long-channel lv unit has a low threshold, so the units leak about 6 nA per square with drain bias, and the wide cascode passes 5.4 uA at 0.30 V with its source at VSS. A longer unit at equal squares leaks more, and the park cannot move down because the cascode's gate-drain voltage must stay within 3.3 V. Measured with the kit's models at ff and 85 C on one slice with its gate at 0.30 V, in development runs that are not kept in the project:
+
+| cascode | unit | slice leakage | G at full scale, slow_hot | unit mismatch (ratio sigma) |
+|---|---|---|---|---|
+| 2000 um | 8 by 1 um | 2.69 uA | 0.650 V | 0.72 % |
+| 2000 um | 5.66 by 0.7 um | 2.10 uA | 0.676 V | 1.11 % |
+| 1000 um | 8 by 1 um | 1.86 uA | 0.650 V | 0.72 % |
+| 1000 um | 5.66 by 0.7 um | 1.55 uA | 0.676 V | 1.11 % |
+| 2000 um | 4.8 by 0.3 um | 1.30 uA | 0.626 V | 2.31 % |
+
+The shortest units leak least but mismatch too much for the full-scale rows. The cascode is now 1000 um in 20 um fingers and the unit 5.66 by 0.7 um (4 um2, 8 squares), with the replica diode halved to keep its density. The cascode gate then needs about 0.1 V more at slow_cold to carry 12.6 mA at OUT 0.6 V, which the replica supplies. The disabled bench at fast_hot now reads 3.94 uA (OUT 3.41 uA, VDD 0.48 uA, VLED 0.04 uA), the fs bench at typ -1.90 to +2.72 % over 30 mismatch samples, and compliance at slow_cold 0.70 %.
+
+## Output current wiring
+
+The high-range full scale, 25.2 mA, runs from the OUT strap through the four cascode halves into the X bar, down the drain straps of the 200 output units, and out through their source straps into the VSS bar and strap. Every width on that path is held to the maximum current densities of the SG13G2 Process Specification (section 2.15, 11 years at 105 C), and layout/hb_core.py repeats the check on the three straps each time it draws the core.
+
+| path | layer | drawn width | limit | current at full scale |
+|---|---|---|---|---|
+| OUT strap | TopMetal2, over Metal3 to TopMetal1 | 5.0 um | 80 mA | 25.2 mA |
+| VSS strap | TopMetal2 over TopMetal1 | 11.2 um | 179 mA on TopMetal2 alone | 25.2 mA |
+| X bar | Metal3, Metal4 and Metal5 | 5.0 um | 30 mA | 1.7 mA along it, the rest enters and leaves vertically |
+| cascode source and drain strips | Metal2, 26 of each per slice | 0.4 um | 0.8 mA | 0.48 mA |
+| array drain and source straps | Metal3 | 0.7 um | 1.4 mA | 0.38 mA |
+| cuts from a cascode strip into its bar | Via2, 9 per strip | | 3.6 mA | 0.48 mA |
+| cuts from a unit strip to its strap | Via1 and Via2, 6 each per strip | | 2.4 mA | 0.13 mA |
+
+The extracted netlist carries capacitance only, so no simulation sees the IR drops. They were computed by hand from the typical sheet resistances of section 2.13 of the same specification (88 mohm/sq for Metal2 to Metal5, 18 for TopMetal1, 11 for TopMetal2) and the script's dimensions, with each unit's 126 uA entering its straps at the middle of its row.
+
+Each source strap carries 378 uA from the three rows to the VSS bar, whose edge lies 6.8 um from the first row's centre, with 4.4 um between rows. The units' sources sit 0.32, 0.46 and 0.53 mV above the bar, 0.44 mV on average. MREF shares the source diffusion of the middle row at the array's centre, so its source taps that mesh at the current centroid and sits 0.023 mV above the units' average. The drain straps carry the same current up to the X bar, 9.4 um from the top row's centre, and the drains sit 0.45, 0.59 and 0.66 mV below it, 0.56 mV on average. The X sense tap is a Metal4 line that carries no current, taken from the drain strap beside MREF in the middle row, 0.60 mV below the bar, so the drains sit 0.040 mV above it on average. Along the X bar (5.9 mohm per um) the cascode halves, slice 1 at both ends and slice 2 in the middle, feed the columns with a spread of 0.22 mV, and the columns' average lies 0.039 mV below the bar at the tap, which cancels the strap part to under 0.01 mV. In the low range only the end halves conduct, and the columns' average lies 0.31 mV above the tap.
+
+Along the VSS strap (0.57 mohm per um with every level, 85 mohm over its 149 um) the drop depends on where the level above takes the current. Taken at one end or at both ends, MREF's source sits 0.09 mV above the units' average. Taken at the centre alone, it sits 0.18 mV below. Taken along the whole length, the strap adds nothing.
+
+At the full-scale operating point a unit changes its current by 0.34 to 0.63 % per mV of gate-source voltage and 0.17 to 0.34 % per mV of drain-source voltage over the four corners (one unit at each corner's operating point, kit models). A source rise lowers both, about 1 % per mV together. The output then reads 0.023 % high from the source mesh, under 0.01 % from the drains, and 0.09 % high from the strap with VSS taken at its ends, 0.11 % in all, within the 0.3 % of full scale allowed for both drops together. VSS taken at the strap's centre alone gives -0.16 %. At the highest sheet resistances of the specification and 85 C these figures grow by up to 60 %, to +0.18 % with the ends and -0.26 % with the centre, so you must take VSS from the strap's ends or along its length.
+
+MREF's drain takes the DAC current on its own Metal4 line, which carries the R port, and the amplifier senses R on a second line that carries no current. The force line (80.7 um of 0.7 um Metal4) drops 1.3 mV at 126 uA, which on MREF's drain would cost about 0.3 % of current.
+
+## Bias reference held still
+
+IREF's diode and every IREF mirror used to return to one node, which the bias tied to VSS while it ran and which carried IREF through a 34 kohm rppd while it was off, to make the cascodes' park level at no supply cost. The IREF pin rode 0.3 to 0.6 V up and down at every enable and code-0 step, and up to 1.11 V while disabled. The diode and the mirrors now have their sources on VSS in every state, and the park level has a source of its own.
+
+PARK is the gate-source voltage of a diode of 20 cascode fingers (400 um by 0.6 um) fed from VLED through a kit rhigh resistor of about 9 Mohm. Because the diode is made of cascode fingers, an off cascode on PARK leaks a fixed multiple of the feed at any corner, where a fixed voltage would leak ten times more per 90 mV of threshold shift. The feed is set for 0.307 V at fast_hot (0.48 uA), which keeps the off cascode's gate-drain voltage at 3.293 V with OUT at 3.6 V. The level is 0.43 V at typ, 0.38 V at slow_hot and 0.56 V at slow_cold. A feed from VDD was tried first: PARK then followed VDD down while VDD ramped off with the gate switches still closed, which took the gate-drain voltage past 3.3 V at fast_hot. The rhigh spread still moves PARK by about 22 mV: ff devices with wcs passives give 0.286 V.
+
+The diode sinks strongly above its level and feeds only 0.48 uA below it, so a gate that reaches PARK from above settles slowly, by about 400 ns per 40 mV. While the bias runs, each off gate is therefore pulled to VY (0.25 V at every corner, below PARK) by an hv switch, and only when the bias stops does a second hv switch hand it to PARK, which then charges it up from below. At slow_cold the gate falls from 1.63 V (kicked up as G drops at EN falling) to 0.38 V within the 85 ns that BIASEN stays on. The disabled bench reads 4.39 uA at fast_hot (OUT 3.38 uA, VDD 0.48 uA, VLED 0.52 uA with the PARK feed).
+
+## Restart after a short code-0 window
+
+A code-0 window of 20 to 80 ns with EN high left the CASON timer partly charged, because the same timer also kept the bias on for 90 ns after EN fell and so discharged slowly. CASON then fired at once on return, SENSE moved to X while G was still low, and the LED current settled 1295 ns after the code returned (restart bench, slow_cold). The CASON timer is now reset within 10 ns whenever hold rises, and the bias hold has a timer of its own, charged at once while enabled and discharged by 5 uA after hold rises. Its node is reset when the bias stops, because the 5 uA sink stops with the bias and the node otherwise floated mid-rail and held BIASEN half on. The restart bench now settles in 457 ns at slow_cold.
