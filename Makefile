@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 SEQUENCE_RUN = build/signoff/hubeam.sim.sequence/spec/sequence/typ
 
-.PHONY: sim test unit signoff stimulus layout layout_plot
+.PHONY: sim test unit signoff stimulus layout layout_plot extract crossings
 
 # the whole circuit through its pulse sequence at the typical corner
 sim:
@@ -18,12 +18,16 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: layout
+signoff: extract
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \
 	done
+
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py --signoff $(SIGNOFF) benches/blocks/crossings.toml doc/crossings.md
 
 # pin waveforms of the enable and sequence benches
 stimulus:
@@ -33,6 +37,11 @@ stimulus:
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/hb_core.py build/gds/hb_core.gds
+
+# hb_core's extraction with its parallel devices merged, which hubeam.toml simulates
+extract: layout
+	$(SIGNOFF) extract signoff/hb_core.toml hb_core
+	$(PYTHON) layout/merge_parallel.py build/extracted/hb_core.spice build/extracted/hb_core_merged.spice
 
 layout_plot: layout
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/plot_hb_core.py build/gds/hb_core.gds doc/hb_core_layout.png

@@ -118,8 +118,8 @@ XVP6  vmh   vmh   vm5   vm5  sg13_hv_pmos w=0.5u l=1u ng=1 m=1
 XVN1  vmh   vmh   vm6   VSS  sg13_hv_nmos w=0.5u l=1u ng=1 m=1
 XVN2  vm6   vm6   vm7   VSS  sg13_hv_nmos w=0.5u l=1u ng=1 m=1
 XVN3  vm7   vm7   VSS   VSS  sg13_hv_nmos w=0.5u l=1u ng=1 m=1
-XVC1  VLED  vmh   cap_cmim w=15u l=15u m=1                      ; capacitive divider follows VLED ramps
-XVC2  vmh   VSS   cap_cmim w=21u l=21u m=1
+XVC1  VLED  vmh   cap_cmim w=47u l=47u m=1                      ; capacitive divider follows VLED ramps, ten times the gate load on VMID
+XVC2  vmh   VSS   cap_cmim w=66u l=66u m=1
 
 * follower level shift
 XMS   VCGF  VCGF  VCG   VSS sg13_hv_nmos w=50u l=0.6u ng=5 m=1  ; 0.5 uA/um at 25 uA

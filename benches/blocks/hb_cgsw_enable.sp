@@ -33,8 +33,8 @@ XDP5 rngi rngb vdd vdd sg13_lv_pmos w=2u l=0.13u
 XDN5 rngi rngb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * blocks under test
-XB vdd vled vss iref eni enb vbp vbpc ibea vy vcg vcgf vbnc vbpd supplyok biasen vmid hb_bias
-XC vled vdd vss eni rngi vcg vcg1 vcg2 sense senseb vcgf vbnc vbpd supplyok biasen vmid hb_cgsw
+XB vdd vled vss iref eni enb vbp vbpc ibea vy vcg vcgf vbnc vbpd supplyok biasen vmid park hb_bias
+XC vled vdd vss eni rngi vcg vcg1 vcg2 sense senseb vcgf vbnc vbpd supplyok biasen vmid park vy hb_cgsw
 
 * DAC and EA diodes, each through a 0 V meter, VBPC as the DAC's cascode-bias pair
 Vmbp vdd mbp 0
@@ -57,8 +57,8 @@ XSX inn sense xnode vss sg13_lv_nmos w=2u l=0.13u
 Vx xnode 0 0.25
 
 * cascodes of both slices
-XK1 kd1 vcg1 ks1 vss sg13_hv_nmos w=2000u l=0.6u ng=100
-XK2 kd2 vcg2 ks2 vss sg13_hv_nmos w=2000u l=0.6u ng=100
+XK1 kd1 vcg1 ks1 vss sg13_hv_nmos w=1000u l=0.6u ng=50
+XK2 kd2 vcg2 ks2 vss sg13_hv_nmos w=1000u l=0.6u ng=50
 Vkd1 kd1 0 2
 Vkd2 kd2 0 2
 Vks1 ks1 0 0.3

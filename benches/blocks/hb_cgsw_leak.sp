@@ -31,8 +31,8 @@ XDP5 rngi rngb vdd vdd sg13_lv_pmos w=2u l=0.13u
 XDN5 rngi rngb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * blocks under test
-XB vdd vled vss iref eni enb vbp vbpc ibea vy vcg vcgf vbnc vbpd supplyok biasen vmid hb_bias
-XC vled vdd vss eni rngi vcg vcg1 vcg2 sense senseb vcgf vbnc vbpd supplyok biasen vmid hb_cgsw
+XB vdd vled vss iref eni enb vbp vbpc ibea vy vcg vcgf vbnc vbpd supplyok biasen vmid park hb_bias
+XC vled vdd vss eni rngi vcg vcg1 vcg2 sense senseb vcgf vbnc vbpd supplyok biasen vmid park vy hb_cgsw
 
 * DAC and EA diodes, VBPC as the DAC's cascode-bias pair
 XLBP vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u m=5
@@ -49,8 +49,8 @@ XSX inn sense x vss sg13_lv_nmos w=2u l=0.13u
 
 * output path: OUT at 3.6 V through a meter, both cascodes into X, 201 off lv units
 Vout out 0 3.6
-XK1 out vcg1 x vss sg13_hv_nmos w=2000u l=0.6u ng=100
-XK2 out vcg2 x vss sg13_hv_nmos w=2000u l=0.6u ng=100
+XK1 out vcg1 x vss sg13_hv_nmos w=1000u l=0.6u ng=50
+XK2 out vcg2 x vss sg13_hv_nmos w=1000u l=0.6u ng=50
 XU x vss vss vss sg13_lv_nmos w=8u l=1u ng=2 m=201
 
 .control
@@ -73,7 +73,7 @@ else
   meas tran park1 avg v(vcg1) from=8u to=10u > /dev/null
   meas tran park2 avg v(vcg2) from=8u to=10u > /dev/null
   meas tran vcg_off avg v(vcg) from=8u to=10u > /dev/null
-  meas tran vpk avg v(xb.nsrc) from=8u to=10u > /dev/null
+  meas tran vpk avg v(park) from=8u to=10u > /dev/null
   meas tran iref_off avg v(iref) from=8u to=10u > /dev/null
   meas tran x_off avg v(x) from=8u to=10u > /dev/null
   meas tran idd avg i(vdd) from=8u to=10u > /dev/null
@@ -93,7 +93,7 @@ else
   let iled_off_ua = -iled * 1e6
   let ioff_ua = idd_off_ua + iled_off_ua
   let iout_ua = -iout * 1e6
-  echo "EN low: VCG $&vcg_off V, park reference $&vpk V, IREF $&iref_off V, X $&x_off V"
+  echo "EN low: VCG $&vcg_off V, PARK $&vpk V, IREF $&iref_off V, X $&x_off V"
   echo "park1_v = $&park1"
   echo "park2_v = $&park2"
   echo "park_min_v = $&park_min"

@@ -33,8 +33,8 @@ XDP5 rngi rngb vdd vdd sg13_lv_pmos w=2u l=0.13u
 XDN5 rngi rngb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * blocks under test
-XB vdd vled vss iref eni enb vbp vbpc ibea vy vcg vcgf vbnc vbpd supplyok biasen vmid hb_bias
-XC vled vdd vss eni rngi vcg vcg1 vcg2 sense senseb vcgf vbnc vbpd supplyok biasen vmid hb_cgsw
+XB vdd vled vss iref eni enb vbp vbpc ibea vy vcg vcgf vbnc vbpd supplyok biasen vmid park hb_bias
+XC vled vdd vss eni rngi vcg vcg1 vcg2 sense senseb vcgf vbnc vbpd supplyok biasen vmid park vy hb_cgsw
 
 * DAC and EA diodes, VBPC as the DAC's cascode-bias pair
 XLBP vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u m=5
@@ -51,8 +51,8 @@ XMR rnode vss vss vss sg13_lv_nmos w=8u l=1u
 * output path: OUT at 3.6 V through 1 ohm, both cascodes onto X, 200 off lv units
 Vout outs 0 3.6
 Rout outs out 1
-XK1 out vcg1 x vss sg13_hv_nmos w=2000u l=0.6u ng=100
-XK2 out vcg2 x vss sg13_hv_nmos w=2000u l=0.6u ng=100
+XK1 out vcg1 x vss sg13_hv_nmos w=1000u l=0.6u ng=50
+XK2 out vcg2 x vss sg13_hv_nmos w=1000u l=0.6u ng=50
 XO x vss vss vss sg13_lv_nmos w=8u l=1u ng=2 m=200
 
 .control

@@ -111,3 +111,27 @@ The diode sinks strongly above its level and feeds only 0.48 uA below it, so a g
 ## Restart after a short code-0 window
 
 A code-0 window of 20 to 80 ns with EN high left the CASON timer partly charged, because the same timer also kept the bias on for 90 ns after EN fell and so discharged slowly. CASON then fired at once on return, SENSE moved to X while G was still low, and the LED current settled 1295 ns after the code returned (restart bench, slow_cold). The CASON timer is now reset within 10 ns whenever hold rises, and the bias hold has a timer of its own, charged at once while enabled and discharged by 5 uA after hold rises. Its node is reset when the bias stops, because the 5 uA sink stops with the bias and the node otherwise floated mid-rail and held BIASEN half on. The restart bench now settles in 457 ns at slow_cold.
+
+## Enable overshoot
+
+The enable bench shows the LED current peaking above its final value, against the 5 % that the plan's enable budget allows. Two causes were found in the waveforms. At full scale, R winds up to near VDD as soon as the DAC starts, because G is still at VSS. The amplifier's first stage must first pull its output from VDD down past the output device's threshold through the 8 pF Miller capacitor, and at slow_cold that output then sits at its floor (about 0.52 V) with the output device weak, so G starts 240 ns after EN and is still rising at CASON; it overshoots while R comes back down. At low and middle codes, the cascode's gate-source voltage at the code's current is smaller than at full scale, so X sits above VY before SENSE (0.41 V against 0.25 V at code 8, typ), the output units run at a larger drain voltage than MREF, and the current is 10 % high until SENSE moves the sense input to X.
+
+Attempts, each on the whole circuit in the enable bench:
+
+| attempt | change | result |
+|---|---|---|
+| 1 | output device twice as wide, twice the slew boost in the first stage's tail and sinks | worse: +23 % at slow_cold and +30 % at typ, because G swings faster into the same late reversal |
+| 2 | the cascode-gate slew sources scaled to the halved cascode (35 to 20 uA) | kept: code 63 peaks +0.2 to +5.7 %, code 8 still +10 to +13 % |
+| 3 | before SENSE, the sense input taken from a replica of X (a 10 um cascode on VCG over one output unit on G) | dropped: code 8 +0.003 % at typ, but codes 40 and 63 rise to +5 to +6 % with a 206 ns rise at typ, +14 % at fast_hot, and code 1 never turns on at slow_cold, because the replica's unit adds a positive path from G to the sense input that is half of the main path at code 1 |
+
+The enable bench now runs codes 1, 8, 40 and 63 in both ranges, and a project row holds its largest peak to 5 %. It is not met, and signoff/pending lists it with its figure.
+
+## VMID pulled down when VDD drops at -40 C
+
+With VLED at 3.6 V, ss devices at -40 C and VDD dropped to 0 V (disabled bench at a crossing, see doc/crossings.md), the level-shifter cascode in hb_cgsw saw 3.45 V from gate to drain. VMID follows VDD down until its VLED-only tap takes over, and the tap's capacitive divider (1 pF) then shares its charge with about 1 pF of hv gates on VMID, so VMID fell to 0.15 V and the nA diode stack, nearly off at -40 C, could not restore it. The divider is now ten times larger (3.3 and 6.5 pF, same ratio), so the shared charge moves VMID by a tenth as much. The same crossing now reads 3.10 V.
+
+## Simulation time of the extracted core
+
+Magic extracts each finger of the output array as its own device, 890 MOS devices with 288 dummies, where the schematic has one device with m=100 per group. Every transient on the extracted core took about ten times as long. make extract therefore merges devices that share all four terminals (drain and source in either order) and every size into one device with m, with the group's mean junction areas, and drops the dummies, whose terminals all sit on VSS. Every capacitor is kept. The merged netlist has 56 MOS devices and gives the same fs figures at typ as the unmerged one to five digits (0.62135 %). The kit gives m copies one mismatch draw with its sigma divided by the square root of m, as in the schematic, so the mismatch runs see the same spread.
+
+The linearity bench runs at a relative tolerance of 1e-3 rather than the project's 1e-4. At typ this took 188 s in place of 300 s, and no DNL or INL figure moved by more than 0.001 LSB.
