@@ -26,10 +26,13 @@ XE4 act_inv act_buf VDD VSS hb_drv_inv
 XE5 act_inv ENI VDD VSS hb_drv_inv wn=1.2u wp=5u            ; 1 pF in about 3 ns at typ
 XE6 act_buf ENB VDD VSS hb_drv_inv wn=1.2u wp=5u
 
+* Range follows RNG only while the output is on. A range edge while EN was low switched slice 2's
+* gate switches, and their charge turned its units on for a moment: 2.5 uA more into OUT at fast_hot.
 XR1 RNG rng_inv VDD VSS hb_drv_inv
-XR2 rng_inv rng_buf VDD VSS hb_drv_inv
-XR3 rng_inv RNGI VDD VSS hb_drv_inv wn=1.2u wp=5u
-XR4 rng_buf RNGB VDD VSS hb_drv_inv wn=1.2u wp=5u
+XR2 rng_inv act_inv act_buf rng_act VDD VSS hb_drv_nor2      ; RNG and the internal enable
+XR5 rng_act rng_act_inv VDD VSS hb_drv_inv
+XR3 rng_act_inv RNGI VDD VSS hb_drv_inv wn=1.2u wp=5u
+XR4 rng_act RNGB VDD VSS hb_drv_inv wn=1.2u wp=5u
 
 * code bits into the DAC switch gates
 XD51 D5 d5_inv VDD VSS hb_drv_inv
@@ -82,4 +85,5 @@ XC7 zero30 VSS cap_cmim w=3u l=3u m=1
 XC8 set30 VSS cap_cmim w=3u l=3u m=1
 XC9 zero_int VSS cap_cmim w=3u l=3u m=1
 XC10 en_act VSS cap_cmim w=3u l=3u m=1
+XC11 rng_act VSS cap_cmim w=3u l=3u m=1
 .ends

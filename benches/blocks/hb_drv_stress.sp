@@ -252,12 +252,12 @@ else
     let step = step + 1
   end
 
-  * EN and RNG at the same points; ENI is EN with code 0 removed
+  * EN and RNG at the same points; ENI is EN with code 0 removed, and RNGI is RNG while ENI is high
   let at = 2*40 + 32
   while at < length(v(en))
     let all_low = (v(d5)[at] lt vd/2)*(v(d4)[at] lt vd/2)*(v(d3)[at] lt vd/2)*(v(d2)[at] lt vd/2)*(v(d1)[at] lt vd/2)*(v(d0)[at] lt vd/2)
     let en_level = (v(en)[at] gt vd/2)*(1 - all_low)
-    let rng_level = v(rng)[at]/vd
+    let rng_level = (v(rng)[at] gt vd/2)*en_level
     let miss = abs(v(eni)[at]/vd - en_level) + abs(v(enb)[at]/vd - (1 - en_level))
     let miss = miss + abs(v(rngi)[at]/vd - rng_level) + abs(v(rngb)[at]/vd - (1 - rng_level))
     if miss > 0.2

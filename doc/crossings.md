@@ -1,6 +1,6 @@
 # Crossings
 
-In CI, Hubeam's corners move process, supplies and temperature together. The specification's ranges also allow them to cross, so each block's shortest testbench was run once more at the crossings below, outside CI. Every block is its schematic here, hb_core too (CI simulates its extraction), no mismatch sample was drawn, and no other testbench was run. The figures are those that the decks and their scripts print, and signoff judges every figure that a row of the configuration holds. The limits are the specification's rows, the project's device-stress rows and, for block figures, the row that the block feeds or the operating-point range that the design holds. The results below are from commit ec112d7 with uncommitted changes.
+In CI, Hubeam's corners move process, supplies and temperature together. The specification's ranges also allow them to cross, so each block's shortest testbench was run once more at the crossings below, outside CI. Every block is its schematic here, hb_core too (CI simulates its extraction), no mismatch sample was drawn, and no other testbench was run. The figures are those that the decks and their scripts print, and signoff judges every figure that a row of the configuration holds. The limits are the specification's rows, the project's device-stress rows and, for block figures, the row that the block feeds or the operating-point range that the design holds. The results below are from commit 087b7e6 with uncommitted changes.
 
 You can repeat them with `make crossings`, which runs each testbench at each crossing, 2 at a time, as
 
@@ -78,40 +78,40 @@ Cascode-gate switch and bias, enable transient (benches/blocks/hb_cgsw_enable.sp
 | figure | limit | slow_cold_high | fast_hot_low | fast_cold | slow_cold_bcs | fast_hot_wcs |
 |---|---|---|---|---|---|---|
 | run | | ran | ran | ran | ran | ran |
-| cason_ns_1 |  | 274.6 | 171.5 | 198.5 | 216.2 | 227.7 |
-| sense_ns_1 |  | 478.8 | 286.1 | 340.2 | 366.6 | 392.9 |
-| gate_rise_ns_1 | at most 200 ns | 202.1 (missed) | 403.3 (missed) | 165.2 | 194.1 | 206.1 (missed) |
-| gate_1pct_ns_1 |  | 567.2 | 459.1 | 441.7 | 497.8 | 518.7 |
-| gate_err_sense_pct_1 | at least -1, at most 1 % | -15.79 (missed) | -46.12 (missed) | -25.81 (missed) | -36.69 (missed) | -24.15 (missed) |
-| gate_peak_pct_1 |  | 0.02033 | 0.04646 | 0.03031 | 0.02184 | 0.03404 |
-| vcg_err_sense_pct_1 | at least -1, at most 1 % | 0.2107 | 0.697 | 0.3697 | 0.2922 | 0.4196 |
+| cason_ns_1 |  | 274.3 | 171.2 | 198.2 | 215.9 | 227.5 |
+| sense_ns_1 |  | 478.6 | 285.8 | 339.9 | 366.3 | 392.7 |
+| gate_rise_ns_1 | at most 200 ns | 103.7 | 301.5 (missed) | 85.37 | 100.3 | 343.8 (missed) |
+| gate_1pct_ns_1 |  | 433.9 | 331.9 | 331.9 | 370.7 | 385.5 |
+| gate_err_sense_pct_1 | at least -1, at most 1 % | 0.3561 | -19.33 (missed) | 0.1284 | -3.332 (missed) | -0.549 |
+| gate_peak_pct_1 |  | 0.05208 | 0.1599 | 0.04312 | 0.02323 | 0.1462 |
+| vcg_err_sense_pct_1 | at least -1, at most 1 % | 0.008711 | 0.78 | 0.4652 | 0.8446 | 0.7014 |
 | sense_fall_ns_1 |  | 0.2 | 0.21 | 0.142 | 0.325 | 0.152 |
-| gate_fall_start_ns_1 |  | 4.739 | 6.43 | 1.928 | 14.37 | 2.921 |
-| gate_fall_ns_1 | at most 200 ns | 10.66 | 19.73 | 7.695 | 37.62 | 14.65 |
-| bias_off_ns_1 |  | 94.99 | 69.44 | 78.42 | 68.84 | 98.91 |
-| gate_low_v_1 |  | 0.1754 | 0.1747 | 0.128 | 0.1852 | 0.1761 |
-| vy_err_200ns_mv_1 |  | 3.142 | 8.887 | -8.918 | 2.845 | 5.45 |
+| gate_fall_start_ns_1 |  | 3.246 | 4.343 | 1.151 | 10.19 | 1.591 |
+| gate_fall_ns_1 | at most 200 ns | 6.833 | 11.7 | 5.281 | 20.62 | 9.558 |
+| bias_off_ns_1 |  | 94.94 | 69.12 | 78.32 | 68.75 | 98.72 |
+| gate_low_v_1 |  | 0.1667 | 0.1564 | 0.1186 | 0.1792 | 0.1499 |
+| vy_err_200ns_mv_1 |  | 3.11 | 10.34 | -12.99 | 2.829 | 5.198 |
 | idd_on_ua_1 |  | 82.3 | 82.51 | 85.04 | 79.42 | 84.53 |
 | iled_on_ua_1 |  | 61.57 | 60.59 | 63.72 | 57.91 | 62.93 |
 | idd_off_ua_1 |  | 0.0007305 | 0.1392 | 0.009697 | 0.0002472 | 0.1825 |
 | iled_off_ua_1 |  | 0.1996 | 0.3777 | 0.3429 | 0.2335 | 0.333 |
-| cason_ns_2 |  | 274 | 170.2 | 197.9 | 215.1 | 227.1 |
-| sense_ns_2 |  | 478.3 | 284.9 | 339.6 | 365.5 | 392.3 |
-| gate_rise_ns_2 | at most 200 ns | 199.6 | 196 | 162.2 | 191.2 | 200.9 (missed) |
-| gate_1pct_ns_2 |  | 557.5 | 447.2 | 432.4 | 488.9 | 506.7 |
-| gate_err_sense_pct_2 | at least -1, at most 1 % | -14.75 (missed) | -44.36 (missed) | -23.97 (missed) | -35.02 (missed) | -22.75 (missed) |
-| gate_peak_pct_2 |  | 0.01896 | 0.04671 | 0.02831 | 0.02045 | 0.03308 |
-| vcg_err_sense_pct_2 | at least -1, at most 1 % | 0.3871 | 1.076 (missed) | 0.7116 | 0.5697 | 0.6588 |
+| cason_ns_2 |  | 274 | 170.2 | 197.9 | 215 | 227.1 |
+| sense_ns_2 |  | 478.3 | 284.8 | 339.5 | 365.4 | 392.3 |
+| gate_rise_ns_2 | at most 200 ns | 100.5 | 103.2 | 82.02 | 342.8 (missed) | 101.7 |
+| gate_1pct_ns_2 |  | 425.5 | 322.2 | 322.9 | 363.2 | 374.8 |
+| gate_err_sense_pct_2 | at least -1, at most 1 % | 0.3577 | -17.09 (missed) | 0.8829 | -2.196 (missed) | 0.3452 |
+| gate_peak_pct_2 |  | 0.4238 | 0.4036 | 0.4566 | 0.2574 | 0.5446 |
+| vcg_err_sense_pct_2 | at least -1, at most 1 % | 0.004279 | 1.181 (missed) | 0.3916 | 1.28 (missed) | 0.6483 |
 | sense_fall_ns_2 |  | 0.2 | 0.21 | 0.142 | 0.325 | 0.152 |
-| gate_fall_start_ns_2 |  | 6.312 | 9.959 | 4.573 | 15.46 | 6.537 |
-| gate_fall_ns_2 | at most 200 ns | 15.29 | 30.79 | 10.98 | 41.93 | 21 |
-| bias_off_ns_2 |  | 100.6 | 75.53 | 83.69 | 73.46 | 106 |
-| gate_low_v_2 |  | 0.1752 | 0.1901 | 0.1341 | 0.1913 | 0.2022 |
-| vy_err_200ns_mv_2 |  | 3.516 | 9.834 | -25.87 | 2.73 | 5.085 |
+| gate_fall_start_ns_2 |  | 4.441 | 6.723 | 3.263 | 10.72 | 4.39 |
+| gate_fall_ns_2 | at most 200 ns | 8.869 | 17.3 | 6.503 | 22.65 | 12.05 |
+| bias_off_ns_2 |  | 100.4 | 74.88 | 83.51 | 73.28 | 105.6 |
+| gate_low_v_2 |  | 0.1401 | 0.1651 | 0.1112 | 0.1785 | 0.1704 |
+| vy_err_200ns_mv_2 |  | 3.136 | 9.856 | -24.91 | 2.749 | 5.037 |
 | idd_on_ua_2 |  | 82.3 | 82.51 | 85.04 | 79.42 | 84.53 |
 | iled_on_ua_2 |  | 72.9 | 71.15 | 75.38 | 68.21 | 74.12 |
-| idd_off_ua_2 |  | -0.002451 | 0.1384 | 0.006276 | -0.00186 | 0.173 |
-| iled_off_ua_2 |  | 0.2406 | 0.4166 | 0.3831 | 0.2838 | 0.3763 |
+| idd_off_ua_2 |  | -0.003286 | 0.1377 | 0.004749 | -0.002202 | 0.1718 |
+| iled_off_ua_2 |  | 0.2387 | 0.4138 | 0.3789 | 0.2779 | 0.3758 |
 
 ### ratio
 
@@ -141,14 +141,14 @@ Disabled current (benches/disabled.sp).
 | figure | limit | slow_cold_high | fast_hot_low | fast_cold | slow_cold_bcs | fast_hot_wcs |
 |---|---|---|---|---|---|---|
 | run | | ran | ran | ran | ran | ran |
-| ioff_ua | at most 5 uA at fast_hot_low and fast_hot_wcs | 0.2016 | 3.624 | 0.3848 | 0.2345 | 3.419 |
-| ioff_vdd_ua |  | 0.001638 | 0.4087 | 0.02209 | 0.0005866 | 0.4858 |
+| ioff_ua | at most 5 uA at fast_hot_low and fast_hot_wcs | 0.2016 | 3.619 | 0.3824 | 0.2345 | 3.41 |
+| ioff_vdd_ua |  | 0.001638 | 0.4038 | 0.01967 | 0.0005523 | 0.4767 |
 | ioff_vled_ua |  | 0.1996 | 0.3777 | 0.3429 | 0.2335 | 0.333 |
 | ioff_out_ua |  | 0.0003997 | 2.837 | 0.01986 | 0.0004012 | 2.6 |
 | lv_vmax_v | at most 1.45 V | 1.32 | 1.08 | 1.32 | 1.08 | 1.32 |
-| hv_vds_max_v | at most 3.6 V | 3.448 | 3.582 | 3.503 | 3.44 | 3.584 |
-| hv_vgs_max_v | at most 3.3 V | 3.204 | 1.611 | 3.002 | 2.298 | 1.121 |
-| hv_vgd_max_v | at most 3.3 V | 3.451 (missed) | 3.306 (missed) | 3.251 | 3.042 | 3.312 (missed) |
+| hv_vds_max_v | at most 3.6 V | 3.448 | 3.583 | 3.482 | 3.413 | 3.584 |
+| hv_vgs_max_v | at most 3.3 V | 2.828 | 1.484 | 2.829 | 2.081 | 1.081 |
+| hv_vgd_max_v | at most 3.3 V | 3.1 | 3.306 (missed) | 3.132 | 3.036 | 3.312 (missed) |
 
 ## Misses
 
@@ -156,21 +156,14 @@ Every run that missed a row, stopped or could not be read is listed here.
 
 - bias_op at slow_cold_bcs: vy_v is 0.2163 V against at least 0.225, at most 0.275 V (row bias_vy, missed).
 - bias_op at fast_hot_wcs: vy_v is 0.2837 V against at least 0.225, at most 0.275 V (row bias_vy, missed).
-- cgsw_enable at slow_cold_high: gate_rise_ns_1 is 202.1 ns against at most 200 ns (row cgsw_rise_1, missed).
-- cgsw_enable at slow_cold_high: gate_err_sense_pct_1 is -15.79 % against at least -1, at most 1 % (row cgsw_gate_1, missed).
-- cgsw_enable at slow_cold_high: gate_err_sense_pct_2 is -14.75 % against at least -1, at most 1 % (row cgsw_gate_2, missed).
-- cgsw_enable at fast_hot_low: gate_rise_ns_1 is 403.3 ns against at most 200 ns (row cgsw_rise_1, missed).
-- cgsw_enable at fast_hot_low: gate_err_sense_pct_1 is -46.12 % against at least -1, at most 1 % (row cgsw_gate_1, missed).
-- cgsw_enable at fast_hot_low: gate_err_sense_pct_2 is -44.36 % against at least -1, at most 1 % (row cgsw_gate_2, missed).
-- cgsw_enable at fast_hot_low: vcg_err_sense_pct_2 is 1.076 % against at least -1, at most 1 % (row cgsw_vcg_2, missed).
-- cgsw_enable at fast_cold: gate_err_sense_pct_1 is -25.81 % against at least -1, at most 1 % (row cgsw_gate_1, missed).
-- cgsw_enable at fast_cold: gate_err_sense_pct_2 is -23.97 % against at least -1, at most 1 % (row cgsw_gate_2, missed).
-- cgsw_enable at slow_cold_bcs: gate_err_sense_pct_1 is -36.69 % against at least -1, at most 1 % (row cgsw_gate_1, missed).
-- cgsw_enable at slow_cold_bcs: gate_err_sense_pct_2 is -35.02 % against at least -1, at most 1 % (row cgsw_gate_2, missed).
-- cgsw_enable at fast_hot_wcs: gate_rise_ns_1 is 206.1 ns against at most 200 ns (row cgsw_rise_1, missed).
-- cgsw_enable at fast_hot_wcs: gate_rise_ns_2 is 200.9 ns against at most 200 ns (row cgsw_rise_2, missed).
-- cgsw_enable at fast_hot_wcs: gate_err_sense_pct_1 is -24.15 % against at least -1, at most 1 % (row cgsw_gate_1, missed).
-- cgsw_enable at fast_hot_wcs: gate_err_sense_pct_2 is -22.75 % against at least -1, at most 1 % (row cgsw_gate_2, missed).
-- disabled at slow_cold_high: hv_vgd_max_v is 3.451 V against at most 3.3 V (row disabled_hv_vgd, missed).
+- cgsw_enable at fast_hot_low: gate_rise_ns_1 is 301.5 ns against at most 200 ns (row cgsw_rise_1, missed).
+- cgsw_enable at fast_hot_low: gate_err_sense_pct_1 is -19.33 % against at least -1, at most 1 % (row cgsw_gate_1, missed).
+- cgsw_enable at fast_hot_low: gate_err_sense_pct_2 is -17.09 % against at least -1, at most 1 % (row cgsw_gate_2, missed).
+- cgsw_enable at fast_hot_low: vcg_err_sense_pct_2 is 1.181 % against at least -1, at most 1 % (row cgsw_vcg_2, missed).
+- cgsw_enable at slow_cold_bcs: gate_rise_ns_2 is 342.8 ns against at most 200 ns (row cgsw_rise_2, missed).
+- cgsw_enable at slow_cold_bcs: gate_err_sense_pct_1 is -3.332 % against at least -1, at most 1 % (row cgsw_gate_1, missed).
+- cgsw_enable at slow_cold_bcs: gate_err_sense_pct_2 is -2.196 % against at least -1, at most 1 % (row cgsw_gate_2, missed).
+- cgsw_enable at slow_cold_bcs: vcg_err_sense_pct_2 is 1.28 % against at least -1, at most 1 % (row cgsw_vcg_2, missed).
+- cgsw_enable at fast_hot_wcs: gate_rise_ns_1 is 343.8 ns against at most 200 ns (row cgsw_rise_1, missed).
 - disabled at fast_hot_low: hv_vgd_max_v is 3.306 V against at most 3.3 V (row disabled_hv_vgd, missed).
 - disabled at fast_hot_wcs: hv_vgd_max_v is 3.312 V against at most 3.3 V (row disabled_hv_vgd, missed).

@@ -135,3 +135,11 @@ With VLED at 3.6 V, ss devices at -40 C and VDD dropped to 0 V (disabled bench a
 Magic extracts each finger of the output array as its own device, 890 MOS devices with 288 dummies, where the schematic has one device with m=100 per group. Every transient on the extracted core took about ten times as long. make extract therefore merges devices that share all four terminals (drain and source in either order) and every size into one device with m, with the group's mean junction areas, and drops the dummies, whose terminals all sit on VSS. Every capacitor is kept. The merged netlist has 56 MOS devices and gives the same fs figures at typ as the unmerged one to five digits (0.62135 %). The kit gives m copies one mismatch draw with its sigma divided by the square root of m, as in the schematic, so the mismatch runs see the same spread.
 
 The linearity bench runs at a relative tolerance of 1e-3 rather than the project's 1e-4. At typ this took 188 s in place of 300 s, and no DNL or INL figure moved by more than 0.001 LSB.
+
+## Range edges while disabled
+
+The sequence bench at fast_hot read 5.02 uA of OUT current after a code-0 pulse, against 5 uA, on a floor of about 2.5 uA. The code and range change half way through EN's low time, and a range edge switched slice 2's gate switches (40 and 20 um), whose channel charge lifted the slice's gate line for about a nanosecond and turned its units on. hb_drv now passes RNG to RNGI and RNGB only while the internal enable is high, so slice 2 is never selected while the output is off. The same pulse now reads 4.43 uA. The rest of the spike comes from the code edges and is still there.
+
+## LED model and the step control
+
+With the step allowed to grow to 20 ns outside the bursts, the sequence bench at fast_hot stopped at the first turn-off with "trouble with xled:dled_ppg-instance d.xled.d1". The LED's series resistance was the diode model's rs, and the 50 pF sat across the whole LED, so the node between rs and the junction had no capacitance and Newton could not settle it while the current fell in 2 ns. The series resistance is now a resistor outside the junction, with the 50 pF across the junction itself, where it belongs physically. The 2 ohm by 50 pF time constant is 100 ps, so no edge figure moves.
