@@ -23,9 +23,6 @@ Vrecover recover 0 {recover}
 * The step may grow to 20 ns between code steps. Near the timer edges inside hb_cgsw the pin file's
 * bursts hold it near 2.5 ns, because a longer step can jump an edge, and ngspice's Newton, with
 * no voltage limiting in the MOS model, then diverges.
-* A relative tolerance of 1e-3 takes a third less time than the project's 1e-4, and moved no
-* figure by more than 0.001 LSB at typ.
-.option reltol=1e-3
 .tran 1n {tstop} 0 20n
 
 .control

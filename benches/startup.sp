@@ -34,7 +34,8 @@ set wr_vecnames
 optran 0 0 0 5n 1u 0
 
 * VLED first, then a slow VDD ramp
-tran 1n 16u 0 5n
+* The step is held to 2 ns. With 5 ns, runs stopped at the LED diode while VDD ramped (slow_cold and typ).
+tran 1n 16u 0 2n
 write startup_vdd_last.raw
 let iled = i(v.xled.vlight)
 let vdd = v(vdd)
@@ -48,7 +49,7 @@ alterparam tled=2u
 alterparam rled=2u
 reset
 optran 0 0 0 5n 1u 0
-tran 1n 16u 0 5n
+tran 1n 16u 0 2n
 write startup_vled_last.raw
 let iled = i(v.xled.vlight)
 let vdd = v(vdd)

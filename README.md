@@ -1,12 +1,12 @@
 # Hubeam
 
-Hubeam is a 6-bit current DAC that sinks up to 25.2 mA from the cathode of a PPG LED, for the optical front end of a wearable pulse-oximetry chip on IHP SG13G2. It has two ranges, 0.2 mA per LSB up to 12.6 mA and 0.4 mA per LSB up to 25.2 mA, runs from a 1.08 to 1.32 V core supply and a 2.7 to 3.6 V LED supply, and holds its current against cathode voltage, supply and temperature without trim. It is a feedback-tail mirror: an error amplifier compares the drain of a reference device, which carries the DAC current, with the drains of the output devices and drives all their gates, so that both carry their area ratio at equal drain voltage. Thick-oxide cascodes on a gate replica from the LED supply take the cathode voltage and set the enable edges.
+Hubeam is a 6-bit current DAC that sinks up to 25.2 mA from the cathode of a PPG LED, for the optical front end of a wearable pulse-oximetry chip on IHP SG13G2. It has two ranges, 0.2 mA per LSB up to 12.6 mA and 0.4 mA per LSB up to 25.2 mA, runs from a 1.08 to 1.32 V core supply and a 2.7 to 3.6 V LED supply, and holds its current against cathode voltage, supply and temperature without trim. It is a feedback-tail mirror: an error amplifier compares the drain of a reference device, which carries the DAC current, with the drains of the output devices and drives all their gates, so that both carry their area ratio at equal drain voltage. Thick-oxide cascodes on a gate replica from the LED supply take the cathode voltage and set the enable edges. While the output is off, the cascode gates rest on PARK, a diode of cascode fingers fed from VLED, so that an off cascode leaks a fixed multiple of that feed at any corner.
 
 ```
             VDD                                   VLED
              |                                     |
-  IREF --> hb_bias ----VBP, VBPC----> hb_dac       hb_cgsw (replica VCG, CASON and SENSE delays,
-             |  VY, VCG, IBEA            | R        |        cascode gates VCG1 VCG2, park level)
+  IREF --> hb_bias ----VBP, VBPC----> hb_dac       hb_cgsw (CASON and SENSE delays, cascode gates
+             |  VY, VCG, PARK, IBEA      | R        |        VCG1 VCG2 on VCG, or on VY or PARK while off)
   EN, RNG,   |                           v          |
   D5..D0 --> hb_drv --ENI RNGI DP DN ZERO--> hb_core: hb_ea (R against X or VY) drives G
                                                   MREF (1 unit) on G, drain R
@@ -21,7 +21,7 @@ Hubeam is a 6-bit current DAC that sinks up to 25.2 mA from the cathode of a PPG
 | VDD | supply | 1.08 to 1.32 V | core supply |
 | VLED | supply | 2.7 to 3.6 V | LED supply, feeds the cascode-gate replica and drive |
 | VSS | ground | 0 V | ground and substrate |
-| IREF | input | about 0.5 V | 10 uA reference current, kept flowing while disabled |
+| IREF | input | 0.45 to 0.65 V | 10 uA reference current into its own diode, kept flowing while disabled |
 | EN | input | VDD logic | 1 turns the output on; 0 turns every branch from VDD and VLED off |
 | RNG | input | VDD logic | 0 selects 0.2 mA per LSB, 1 selects 0.4 mA per LSB |
 | D5..D0 | input | VDD logic | code, D5 is the MSB; code 0 turns the output off as EN low does; keep the code and RNG stable while EN is high |
@@ -29,61 +29,41 @@ Hubeam is a 6-bit current DAC that sinks up to 25.2 mA from the cathode of a PPG
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet) and untrimmed. They come from `signoff run signoff/hubeam.toml` inside `.ci/run` on a clean clone of commit fbdf418. A figure is the worst over the four corners (typ, slow_cold, slow_hot, fast_hot) or over the mismatch samples at typ.
+Every figure below is untrimmed. The output core (hb_core) is simulated from its extracted layout (capacitance only, parallel devices merged), and the other blocks from their schematics with estimated loads on the wires between blocks. The figures come from `signoff run signoff/hubeam.toml` inside `.ci/run` on a clean clone of commit CICOMMIT. A figure is the worst over the four corners (typ, slow_cold, slow_hot, fast_hot) or over the 30 mismatch samples at typ.
 
-| row | limit | figure | corner | source | status |
-|---|---|---|---|---|---|
-| fs_lo | -4 to +4 % | -2.13 to +2.50 % | slow_cold, fast_hot | schematic | met |
-| fs_hi | -4 to +4 % | -2.13 to +2.45 % | slow_cold, fast_hot | schematic | met |
-| fs_lo_mismatch | -6 to +6 %, 30 samples | -1.58 to +2.08 % in 23 samples | typ | schematic | pending: 7 samples stop in ngspice |
-| fs_hi_mismatch | -6 to +6 %, 30 samples | -1.50 to +2.24 % in 23 samples | typ | schematic | pending: 7 samples stop in ngspice |
-| compliance_hi | 1 % | 0.66 % | slow_cold | schematic | met |
-| compliance_0v4 (stretch) | 1 % | 1.23 % | slow_hot | schematic | missed, gates nothing |
-| dnl_lo | 0.5 LSB | 0.035 LSB | slow_hot | schematic | met |
-| dnl_hi | 0.5 LSB | 0.0066 LSB | slow_hot | schematic | met |
-| inl_lo | 1 LSB | 0.048 LSB | slow_hot | schematic | met |
-| inl_hi | 1 LSB | 0.034 LSB | fast_hot | schematic | met |
-| dnl_lo_mismatch | 0.5 LSB, 30 samples | 0.264 LSB in 24 samples | typ | schematic | pending: 6 samples stop in ngspice |
-| dnl_hi_mismatch | 0.5 LSB, 30 samples | 0.265 LSB in 24 samples | typ | schematic | pending: 6 samples stop in ngspice |
-| inl_lo_mismatch | 1 LSB, 30 samples | 0.414 LSB in 24 samples | typ | schematic | pending: 6 samples stop in ngspice |
-| inl_hi_mismatch | 1 LSB, 30 samples | 0.412 LSB in 24 samples | typ | schematic | pending: 6 samples stop in ngspice |
-| pm_lo | at least 50 deg | 78.1 deg | typ | schematic | met |
-| pm_hi | at least 50 deg | 64.7 deg | typ | schematic | met |
-| rise | 200 ns | 156 ns | slow_hot | schematic | met |
-| fall | 200 ns | 149 ns | fast_hot | schematic | met |
-| settle | 1000 ns | 788 ns | slow_hot | schematic | met |
-| rise_100ns (stretch) | 100 ns | 156 ns | slow_hot | schematic | missed, gates nothing |
-| fall_100ns (stretch) | 100 ns | 149 ns | fast_hot | schematic | missed, gates nothing |
-| iq | 650 uA | 412 uA | typ | schematic | met |
-| ioff | 5 uA | 6.48 uA | fast_hot | schematic | pending: output-path leakage |
-| startup | 1000 ns | 395 ns | slow_cold | schematic | met |
-| function_typ | 0 bad pulses | 0 | typ | schematic | met |
-| function | 0 bad pulses | 12, each for its off-state current | fast_hot | schematic | pending: same leakage as ioff |
-| model_lo, model_hi | -1 to +1 % | none | | model | pending: not built |
-| logic_bench, logic_reset | 0 | none | | logic | pending: not built |
-| flow_routed, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | | flow | pending: not built |
+RESULTS_TABLE
 
 ![LED current and EN through the sequence bench at typ](doc/sequence.png)
 
-The plot shows the sequence bench at typ (schematic), drawn by benches/plot_sequence.py from the typ run of `signoff run` on commit 6efa464, whose circuit and sequence bench are those of fbdf418: twelve pulses 3 us apart through codes 63, 1, 31, 32 and 0 in both ranges, then back-to-back pulses.
+The plot shows the sequence bench at typ (schematic, before the core was drawn), drawn by benches/plot_sequence.py from the typ run of `signoff run` on commit 6efa464: twelve pulses 3 us apart through codes 63, 1, 31, 32 and 0 in both ranges, then back-to-back pulses. CI draws the same plot from its own typ run into build/sequence.png.
 
-The project also holds its own rows on device stress in the enable, disabled and startup benches (lv 1.45 V, hv VDS 3.6 V, hv VGS and VGD 3.3 V) and on hb_drv's outputs. The largest were lv 1.43 V (enable, fast_hot), hv VDS 3.58 V (disabled, slow_cold) and hv VGD 3.29 V (disabled, fast_hot).
+The project also holds its own rows on device stress in the enable, disabled and startup benches (lv 1.45 V, hv VDS 3.6 V, hv VGS and VGD 3.3 V), on hb_drv's outputs, and on the restart after a short code-0 window. STRESS_SENTENCE
+
+## Layout
+
+![hb_core as drawn](doc/hb_core_layout.png)
+
+layout/hb_core.py draws hb_core with klayout.db and the kit's PCells: the 201 output units (MREF and both slices) in one common-centroid array of 3 rows by 67 with MREF at its centre and a ring of dummies, the hv cascodes above it in their own thick-oxide region, and the error amplifier with its input pair and loads in ABBA, its Miller capacitor and damping resistor. The core is 244.2 by 107.0 um (26134 um2). `signoff run signoff/hb_core.toml` finds no DRC error (the kit's KLayout deck; density and antenna rules are not run), an LVS match, and the mirror ratio within HB_RATIO at the four corners, and its planted layout fault (the X sense tap moved onto MREF's drain) is caught by LVS. The IR drops on the output path, which no simulation sees, are computed in doc/design_notes.md (Output current wiring).
 
 ## Using it
 
-You need ngspice, Python 3, make, the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` command, which judges every row of the specification and is not part of this project. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need ngspice, Python 3 with matplotlib, make, KLayout's Python module in `$PYTHON_EXE`, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command, which judges every row of the specification and is not part of this project. Install matplotlib with `python3 -m pip install matplotlib` if your Python lacks it. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-    make sim     # the pulse sequence at the typical corner: each pulse's LED current against its ideal value, and doc/sequence.png
-    make test    # everything CI runs: the project's own tests, then signoff run on each configuration in signoff/
+    make sim        # the pulse sequence at the typical corner: each pulse's LED current against its ideal value, and doc/sequence.png
+    make test       # everything CI runs: the project's own tests, then signoff run on each configuration in signoff/
+    make layout     # build/gds/hb_core.gds (never committed)
+    make extract    # hb_core's extraction with parallel devices merged, which the whole-circuit benches simulate
+    make crossings  # each block's shortest bench at five crossings of the corners, outside CI, into doc/crossings.md
 
-CI runs `.ci/run`, which installs what is missing, runs `make test` and prints signoff/pending. On a clean clone with 8 cores, `.ci/run` took 2136 s (commit fbdf418) and 1908 s (commit 868f6a1), 32 to 36 min against the 30 min aim; this miss is listed in signoff/pending.
+CI runs `.ci/run`, which installs what is missing, runs `make test`, draws the sequence plot from the typ run it has just made and prints signoff/pending. On a clean clone with 8 cores, `.ci/run` took CITIME on commit CICOMMIT, against the 30 min aim; the miss is listed in signoff/pending. The crossings (doc/crossings.md, from `make crossings` on commit 087b7e6 with the changes of 43f80c5 in progress, which none of its benches exercise) miss 13 figures, listed there and in signoff/pending.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | spice/ | one block a file: hb_drv, hb_bias, hb_dac, hb_ea, hb_slice, hb_core, hb_cgsw, and the top level hubeam |
-| benches/ | ngspice decks, one for each row, the LED model, the pin stimulus generator and the scripts that compute figures from the decks' output |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of the figure scripts, their cases, and the planted faults |
-| doc/ | design review, design notes, plots |
+| layout/ | the klayout.db script that draws hb_core, its picture script, and the merge of the extraction's parallel devices |
+| benches/ | ngspice decks, one for each row, the LED model, the pin stimulus generator, the scripts that compute figures from the decks' output, and benches/blocks/ with each block's own decks and the crossing configuration |
+| signoff/ | the two configurations (hubeam, the whole circuit; hb_core, the drawn core alone), their locked limits and the pending list |
+| tests/ | tests of the figure and merge scripts, their cases, and the planted faults |
+| doc/ | design review, design notes, crossings, plots |

@@ -134,7 +134,7 @@ With VLED at 3.6 V, ss devices at -40 C and VDD dropped to 0 V (disabled bench a
 
 Magic extracts each finger of the output array as its own device, 890 MOS devices with 288 dummies, where the schematic has one device with m=100 per group. Every transient on the extracted core took about ten times as long. make extract therefore merges devices that share all four terminals (drain and source in either order) and every size into one device with m, with the group's mean junction areas, and drops the dummies, whose terminals all sit on VSS. Every capacitor is kept. The merged netlist has 56 MOS devices and gives the same fs figures at typ as the unmerged one to five digits (0.62135 %). The kit gives m copies one mismatch draw with its sigma divided by the square root of m, as in the schematic, so the mismatch runs see the same spread.
 
-The linearity bench runs at a relative tolerance of 1e-3 rather than the project's 1e-4. At typ this took 188 s in place of 300 s, and no DNL or INL figure moved by more than 0.001 LSB.
+A relative tolerance of 1e-3 in the linearity bench, rather than the project's 1e-4, took 188 s in place of 300 s at typ and moved no DNL or INL figure by more than 0.001 LSB. Once RNGI was held low while disabled (Range edges while disabled), the typ run stopped at the last code-0 turn-off with it ("trouble with node iref" at 52.9 us), so the bench is back at 1e-4.
 
 ## Range edges while disabled
 
@@ -142,4 +142,4 @@ The sequence bench at fast_hot read 5.02 uA of OUT current after a code-0 pulse,
 
 ## LED model and the step control
 
-With the step allowed to grow to 20 ns outside the bursts, the sequence bench at fast_hot stopped at the first turn-off with "trouble with xled:dled_ppg-instance d.xled.d1". The LED's series resistance was the diode model's rs, and the 50 pF sat across the whole LED, so the node between rs and the junction had no capacitance and Newton could not settle it while the current fell in 2 ns. The series resistance is now a resistor outside the junction, with the 50 pF across the junction itself, where it belongs physically. The 2 ohm by 50 pF time constant is 100 ps, so no edge figure moves.
+With the step allowed to grow to 20 ns outside the bursts, the sequence bench at fast_hot stopped at the first turn-off with "trouble with xled:dled_ppg-instance d.xled.d1". The LED's series resistance was the diode model's rs, and the 50 pF sat across the whole LED, so the node between rs and the junction had no capacitance and Newton could not settle it while the current fell in 2 ns. The series resistance is now a resistor outside the junction, with the 50 pF across the junction itself, where it belongs physically. The 2 ohm by 50 pF time constant is 100 ps, so no edge figure moves. With no series resistance left in the diode model, the start-up bench then stopped at the diode at typ while VDD ramped with VLED up, so the model keeps 10 mohm of its own. The start-up bench still stopped there at slow_cold, with either LED model, once hb_drv gated RNGI, and a shorter run of the same deck did not stop, so the failure depends on the step sequence. Its step is now held to 2 ns (from 5 ns), and all four corners run.
