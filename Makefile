@@ -3,11 +3,12 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 SEQUENCE_RUN = build/signoff/hubeam.sim.sequence/spec/sequence/typ
+COSIM = build/cosim/sequence_ctrl.vvp
 
-.PHONY: sim test unit signoff stimulus layout layout_plot extract crossings
+.PHONY: sim test unit signoff stimulus cosim layout layout_plot extract crossings
 
 # the whole circuit through its pulse sequence at the typical corner
-sim:
+sim: cosim
 	$(SIGNOFF) sim signoff/hubeam.toml sequence --corner typ --samples 0
 	$(PYTHON) benches/figures.py sequence $(SEQUENCE_RUN)/sequence.txt --steps benches/sequence.steps
 	$(PYTHON) benches/plot_sequence.py $(SEQUENCE_RUN)/sequence.txt doc/sequence.png
@@ -18,7 +19,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: extract
+signoff: extract cosim
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -28,6 +29,14 @@ signoff: extract
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI
 crossings:
 	$(PYTHON) benches/crossings.py --signoff $(SIGNOFF) benches/blocks/crossings.toml doc/crossings.md
+
+# hubeam_ctrl for the sequence bench's d_cosim
+# hubeam_ctrl has no delays of its own, so it takes the wrapper's time unit without a warning.
+cosim: $(COSIM)
+
+$(COSIM): benches/sequence_ctrl.sv rtl/hubeam_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -s sequence_ctrl -o $@ benches/sequence_ctrl.sv rtl/hubeam_ctrl.sv
 
 # pin waveforms of the enable and sequence benches
 stimulus:

@@ -44,5 +44,11 @@ meas tran i06 find iout at=29u > /dev/null
 echo "OUT 3.3 V: $&iref A; OUT 0.6 V: $&i06 A"
 echo "move_hi_pct = $&move_max"
 echo "move_hi_0v4_pct = $&move_max_0v4"
+
+* write the sweep for the datasheet
+let vout = v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata compliance.txt vout iout
 .endc
 .end

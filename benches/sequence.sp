@@ -6,6 +6,8 @@ Pulse sequence of the whole circuit
 
 Xdut vdd vled 0 iref en rng d5 d4 d3 d2 d1 d0 out hubeam
 .include benches/led.sp
+
+* hubeam_ctrl with its clock and inputs, driving the pins through dac_bridge
 .include benches/sequence_pins.sp
 
 * supplies, the LED battery apart from the chip's VLED pin
@@ -21,6 +23,11 @@ Vcath kled out 0
 
 .control
 set num_threads=1
+
+* XSPICE devices make ngspice cut trtol from 7 to 1 for the whole circuit, which made this run
+* a third longer. xtrtol keeps the step control of the benches with PWL pins.
+set xtrtol=7
+
 save v(en) i(v.xled.vlight) i(Vcath)
 run
 let iled = i(v.xled.vlight)

@@ -47,23 +47,27 @@ layout/hb_core.py draws hb_core with klayout.db and the kit's PCells: the 201 ou
 
 ## Using it
 
-You need ngspice, Python 3 with matplotlib, make, KLayout's Python module in `$PYTHON_EXE`, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command, which judges every row of the specification and is not part of this project. Install matplotlib with `python3 -m pip install matplotlib` if your Python lacks it. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need ngspice, Icarus Verilog (13, whose libvvp ngspice's d_cosim loads), Python 3 with matplotlib, make, KLayout's Python module in `$PYTHON_EXE`, Magic and netgen, Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command, which judges every row of the specification and is not part of this project. Install matplotlib with `python3 -m pip install matplotlib` if your Python lacks it. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-    make sim        # the pulse sequence at the typical corner: each pulse's LED current against its ideal value, and doc/sequence.png
+    make sim        # the pulse sequence at the typical corner, driven by hubeam_ctrl: each pulse's LED current against its ideal value, and doc/sequence.png
+    make cosim      # hubeam_ctrl compiled by Icarus for the sequence bench's d_cosim (make sim and make test build it)
     make test       # everything CI runs: the project's own tests, then signoff run on each configuration in signoff/
     make layout     # build/gds/hb_core.gds (never committed)
     make extract    # hb_core's extraction with parallel devices merged, which the whole-circuit benches simulate
     make crossings  # each block's shortest bench at five crossings of the corners, outside CI, into doc/crossings.md
 
-CI runs `.ci/run`, which installs what is missing, runs `make test`, draws the sequence plot from the typ run it has just made and prints signoff/pending. On a clean clone with 8 cores, `.ci/run` took CITIME on commit CICOMMIT, against the 30 min aim; the miss is listed in signoff/pending. The crossings (doc/crossings.md, from `make crossings` on commit 087b7e6 with the changes of 43f80c5 in progress, which none of its benches exercise) miss 13 figures, listed there and in signoff/pending.
+CI runs `.ci/run`, which installs what is missing, runs `make test`, draws the sequence plot and the datasheet's curves from the runs it has just made (build/sequence.png, build/datasheet/) and prints signoff/pending. On a clean clone with 8 cores, `.ci/run` took CITIME on commit CICOMMIT, against the 30 min aim; the miss is listed in signoff/pending. The crossings (doc/crossings.md, from `make crossings` on commit 087b7e6 with uncommitted changes, before the blocks changed in later commits, and not rerun since) miss 13 figures, listed there and in signoff/pending.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | spice/ | one block a file: hb_drv, hb_bias, hb_dac, hb_ea, hb_slice, hb_core, hb_cgsw, and the top level hubeam |
+| rtl/ | hubeam_ctrl, the slot control logic |
+| model/ | the real-number model of the whole IP |
+| flow/ | the script, configuration and constraints that take hubeam_ctrl through the stock OpenROAD flow |
 | layout/ | the klayout.db script that draws hb_core, its picture script, and the merge of the extraction's parallel devices |
-| benches/ | ngspice decks, one for each row, the LED model, the pin stimulus generator, the scripts that compute figures from the decks' output, and benches/blocks/ with each block's own decks and the crossing configuration |
+| benches/ | ngspice decks, one for each row, the LED model, the pin stimulus generator, the scripts that compute figures from the decks' output, the model bench (benches/model.py and benches/model/), the logic bench (benches/logic.py and benches/logic/), the plot scripts, and benches/blocks/ with each block's own decks and the crossing configuration |
 | signoff/ | the two configurations (hubeam, the whole circuit; hb_core, the drawn core alone), their locked limits and the pending list |
-| tests/ | tests of the figure and merge scripts, their cases, and the planted faults |
-| doc/ | design review, design notes, crossings, plots |
+| tests/ | tests of the figure, merge, model, logic, flow and stimulus scripts, their cases, and the planted faults |
+| doc/ | datasheet, design review, design notes, crossings, plots |

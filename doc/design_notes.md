@@ -143,3 +143,15 @@ The sequence bench at fast_hot read 5.02 uA of OUT current after a code-0 pulse,
 ## LED model and the step control
 
 With the step allowed to grow to 20 ns outside the bursts, the sequence bench at fast_hot stopped at the first turn-off with "trouble with xled:dled_ppg-instance d.xled.d1". The LED's series resistance was the diode model's rs, and the 50 pF sat across the whole LED, so the node between rs and the junction had no capacitance and Newton could not settle it while the current fell in 2 ns. The series resistance is now a resistor outside the junction, with the 50 pF across the junction itself, where it belongs physically. The 2 ohm by 50 pF time constant is 100 ps, so no edge figure moves. With no series resistance left in the diode model, the start-up bench then stopped at the diode at typ while VDD ramped with VLED up, so the model keeps 10 mohm of its own. The start-up bench still stopped there at slow_cold, with either LED model, once hb_drv gated RNGI, and a shorter run of the same deck did not stop, so the failure depends on the step sequence. Its step is now held to 2 ns (from 5 ns), and all four corners run.
+
+## Reset that cut a pulse
+
+The first hubeam_ctrl dropped EN at reset and returned to idle, so a request that fell and rose again just after a short reset raised EN about 4 clocks (80 ns) later, well inside the time that the analog side needs to turn off and reset its delays. Reset now starts the same 26-clock off window as the end of a pulse. A request that rises inside it is held and served when it ends, and a request already high when reset came (held through it) is not served until it falls and rises again, for which the window keeps a flag of its own. The logic bench has a slot for the case (reset in a pulse, then a new request at once), which the earlier logic fails with EN rising 5 clocks after reset.
+
+## Clock edges inside the transient
+
+With hubeam_ctrl inside the sequence bench through d_cosim, the first run stopped with "time reversal" in Icarus' shim. ngspice rejected a long analog step across a clock edge that the logic had already taken, and d_cosim cannot take an edge back. The step bursts now begin on the falling clock edge before each load and each EN drop, so that the step is short when the logic moves. Any XSPICE device also makes ngspice cut trtol from 7 to 1, which took the sequence bench from 33290 to 41317 time points and from 297 to 393 s at typ. The deck sets xtrtol to 7, the value that every other bench runs with.
+
+## Model edge without the loop
+
+The model's enable edge was first fitted with R fed from an ideal current source and the loop closed. At slow_cold R ran to 5.7 V and the loop never started, because nothing limits an ideal source. The edge deck now holds G at the core's full-scale level with the amplifier cut off from the gates, so the edge it fits is that of the cascode gates. The model therefore has no slewing of G and no sense handover, and its settling tail fits to zero at every corner. Its DAC deck runs hb_bias with BIASEN and VMID from bench sources, because hb_bias, hb_cgsw and hb_dac enabled together found no operating point at typ.
