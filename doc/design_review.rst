@@ -40,8 +40,8 @@ The architecture was reviewed before any circuit was designed, by reviewers who 
    * - DR-6
      - Back-to-back slots: the request falls and rises one clock later, so the code would change while the output is still on.
      - Serious
-     - The control logic holds EN low for at least 25 clocks with the active register frozen; a request inside that window is held and served when it ends.
-     - Not built yet: hubeam_ctrl and its bench are listed in signoff/pending
+     - The control logic holds EN low for at least 25 clocks (26 as built) with the active register frozen; a request inside that window is held and served when it ends. Reset starts the same window.
+     - logic bench (back-to-back slots 1 and 4 clocks apart and at both edges of the window, reset in a pulse with a new request at once); sequence bench, whose last request rises 0.2 us after the one before it falls
    * - DR-7
      - EN falling at code 1 and 85 C: the LED's 50 pF discharges through the diode alone, a 145 ns fall, and the light stays above 5 uA for 0.6 to 0.8 us, so an off check on the light fails every pulse.
      - Serious
@@ -55,8 +55,8 @@ The architecture was reviewed before any circuit was designed, by reviewers who 
    * - R2-1
      - Control logic: a request that rises and falls inside the 25-clock off window is served after it has already fallen, so EN rises with no falling request to end it, and the LED stays on.
      - Serious
-     - To be built with hubeam_ctrl: EN follows the request level, a held request is served only if it is still high when the window ends, and EN clears on any clock where the request is low.
-     - Not built yet: listed in signoff/pending with this rule
+     - EN follows the request level: a held request is served only if it is still high when the window ends, and EN clears on any clock where the request is low.
+     - logic bench (short requests of one and two clocks from idle, and requests that rise and fall inside the window)
    * - R2-2
      - Start-up with a slow VDD ramp and EN high: the delays can expire before the amplifier works, and a dead output scored a settle time of 0 ns.
      - Serious
@@ -65,8 +65,8 @@ The architecture was reviewed before any circuit was designed, by reviewers who 
    * - R2-3
      - Control logic: a request held during the off window would be served with a code and range written after it rose.
      - Serious
-     - To be built with hubeam_ctrl: code and range are captured when the request rises and loaded when the window ends.
-     - Not built yet: listed in signoff/pending with this rule
+     - Code and range are captured when the request rises and loaded when the window ends.
+     - logic bench (a write while a request is held, and a write in the clock of a held rise); the planted logic fault, which loads the shadow at the window's end, is caught by it
    * - R2-4
      - VLED at 3.6 V with VDD at 0 V: nothing from VDD defines the level shifters or parks the cascode gates.
      - Serious

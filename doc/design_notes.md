@@ -146,11 +146,11 @@ With the step allowed to grow to 20 ns outside the bursts, the sequence bench at
 
 ## Reset that cut a pulse
 
-The first hubeam_ctrl dropped EN at reset and returned to idle, so a request that fell and rose again just after a short reset raised EN about 4 clocks (80 ns) later, well inside the time that the analog side needs to turn off and reset its delays. Reset now starts the same 26-clock off window as the end of a pulse. A request that rises inside it is held and served when it ends, and a request already high when reset came (held through it) is not served until it falls and rises again, for which the window keeps a flag of its own. The logic bench has a slot for the case (reset in a pulse, then a new request at once), which the earlier logic fails with EN rising 5 clocks after reset.
+The first hubeam_ctrl dropped EN at reset and returned to idle, so a request that fell and rose again just after a short reset raised EN about 4 clocks (80 ns) later, well inside the time that the analog side needs to turn off and reset its delays. Reset now starts the same 26-clock off window as the end of a pulse. A request that rises inside it is held and served when it ends, and a request already high when reset came (held through it) is not served until it falls and rises again, for which the window keeps a flag of its own. The logic bench has a slot for the case (reset in a pulse, then a new request at once), which the earlier logic fails with EN rising 5 clocks after reset (a development run of the logic bench on the earlier RTL).
 
 ## Clock edges inside the transient
 
-With hubeam_ctrl inside the sequence bench through d_cosim, the first run stopped with "time reversal" in Icarus' shim. ngspice rejected a long analog step across a clock edge that the logic had already taken, and d_cosim cannot take an edge back. The step bursts now begin on the falling clock edge before each load and each EN drop, so that the step is short when the logic moves. Any XSPICE device also makes ngspice cut trtol from 7 to 1, which took the sequence bench from 33290 to 41317 time points and from 297 to 393 s at typ. The deck sets xtrtol to 7, the value that every other bench runs with.
+With hubeam_ctrl inside the sequence bench through d_cosim, the first run stopped with "time reversal" in Icarus' shim. ngspice rejected a long analog step across a clock edge that the logic had already taken, and d_cosim cannot take an edge back. The step bursts now begin on the falling clock edge before each load and each EN drop, so that the step is short when the logic moves. Any XSPICE device also makes ngspice cut trtol from 7 to 1, which took the sequence bench from 33290 to 41317 time points and from 297 to 393 s at typ (two development runs side by side, not kept). The deck sets xtrtol to 7, the value that every other bench runs with.
 
 ## Model edge without the loop
 
