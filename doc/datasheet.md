@@ -165,11 +165,11 @@ model/hubeam.sv is a real-number SystemVerilog model of the whole IP. It maps EN
 | T_OFF, TAU_FALL | EN low to the start of the fall, and its time constant | 1.6 ns, 0.32 ns |
 | I_OFF | OUT current with EN low | 163 nA |
 
-The defaults are the typical corner. The model bench (benches/model.py) fits every parameter at each corner from block simulations of the extracted core and the schematic blocks: the DAC's bit currents from hb_dac on hb_bias, the ratio and the cathode sweep from hb_core alone, and the edges from the cascode-gate switch with G held at its full-scale level. It then runs the fitted model in Icarus and the whole transistor circuit at code 63 in both ranges, and prints the model's full-scale error against the transistors. The edges are those of OUT's current with the amplifier's gate already settled, so the model leaves out the overshoot and the slower settling of the LED current that the enable bench shows (see Limits of this release), and the LED's own capacitance, which sets the light's fall at low codes.
+The defaults are the typical corner, from a run of the model bench at typ made while the model was built, and the CI run fits them again at every corner. The model bench (benches/model.py) fits every parameter at each corner from block simulations of the extracted core and the schematic blocks: the DAC's bit currents from hb_dac on hb_bias, the ratio and the cathode sweep from hb_core alone, and the edges from the cascode-gate switch with G held at its full-scale level. It then runs the fitted model in Icarus and the whole transistor circuit at code 63 in both ranges, and prints the model's full-scale error against the transistors. The edges are those of OUT's current with the amplifier's gate already settled, so the model leaves out the overshoot and the slower settling of the LED current that the enable bench shows (see Limits of this release), and the LED's own capacitance, which sets the light's fall at low codes.
 
 ## Limits of this release
 
-These items stand in signoff/pending with their figures:
+These items stand in signoff/pending with their figures, except the stretch rows, which gate nothing:
 
 - The LED current overshoots its final value after EN by 11.5 to 25.0 % (worst at code 1, high range, fast_hot), against the 5 % that the plan's enable budget allows. Three attempts are recorded in the design notes (Enable overshoot). The settling row (1 % within 1 us) is met at every corner.
 - The stretch rows are missed: compliance from 0.4 V (2.46 % at slow_hot) and 100 ns edges (155 ns rise and 147 ns fall at slow_hot).
