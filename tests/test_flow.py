@@ -55,20 +55,20 @@ class RouteTest(unittest.TestCase):
 
 class DrcTest(unittest.TestCase):
     def test_items_by_rule(self):
-        self.assertEqual(FLOW.drc_items(case("drc_items.lyrdb")), ["M1.b", "V1.a"])
-        self.assertEqual(FLOW.drc_items(case("drc_clean.lyrdb")), [])
+        self.assertEqual(FLOW.drc_items(case("drc_items.xml")), ["M1.b", "V1.a"])
+        self.assertEqual(FLOW.drc_items(case("drc_clean.xml")), [])
 
     def test_truncated_report_fails(self):
         with self.assertRaisesRegex(FLOW.FlowError, "not a KLayout report database"):
-            FLOW.drc_items(case("drc_truncated.lyrdb"))
+            FLOW.drc_items(case("drc_truncated.xml"))
 
     def test_other_database_fails(self):
         with self.assertRaisesRegex(FLOW.FlowError, "not a KLayout report database"):
-            FLOW.drc_items(case("drc_not_report.lyrdb"))
+            FLOW.drc_items(case("drc_not_report.xml"))
 
     def test_missing_report_fails(self):
         with self.assertRaisesRegex(FLOW.FlowError, "cannot read"):
-            FLOW.drc_items(case("absent.lyrdb"))
+            FLOW.drc_items(case("absent.xml"))
 
 
 class SlackTest(unittest.TestCase):
@@ -95,30 +95,30 @@ class SlackTest(unittest.TestCase):
 
 class SummaryTest(unittest.TestCase):
     def test_sum_of_violations(self):
-        figures = summarise("route.log", "drc_items.lyrdb", [("slow", "sta_slow.log")])
+        figures = summarise("route.log", "drc_items.xml", [("slow", "sta_slow.log")])
         self.assertEqual(figures["violations"], 5)
 
     def test_worst_corner_in_both_orders(self):
         # setup is worst at the slow corner and hold at the fast one
         for order in ([("slow", "sta_slow.log"), ("fast", "sta_fast.log")],
                       [("fast", "sta_fast.log"), ("slow", "sta_slow.log")]):
-            figures = summarise("route_clean.log", "drc_clean.lyrdb", order)
+            figures = summarise("route_clean.log", "drc_clean.xml", order)
             self.assertEqual(figures, {"violations": 0, "setup_slack_ns": 13.354, "hold_slack_ns": 0.1338})
 
     def test_negative_hold_in_both_orders(self):
         for order in ([("slow", "sta_slow.log"), ("fast", "sta_hold_miss.log")],
                       [("fast", "sta_hold_miss.log"), ("slow", "sta_slow.log")]):
-            figures = summarise("route_clean.log", "drc_clean.lyrdb", order)
+            figures = summarise("route_clean.log", "drc_clean.xml", order)
             self.assertEqual(figures["setup_slack_ns"], 2.5)
             self.assertEqual(figures["hold_slack_ns"], -0.21)
 
     def test_missing_corner_report_fails(self):
         with self.assertRaisesRegex(FLOW.FlowError, "cannot read"):
-            summarise("route_clean.log", "drc_clean.lyrdb", [("slow", "sta_slow.log"), ("fast", "absent.log")])
+            summarise("route_clean.log", "drc_clean.xml", [("slow", "sta_slow.log"), ("fast", "absent.log")])
 
     def test_no_corner_fails(self):
         with self.assertRaisesRegex(FLOW.FlowError, "no corner"):
-            summarise("route_clean.log", "drc_clean.lyrdb", [])
+            summarise("route_clean.log", "drc_clean.xml", [])
 
 
 class CommandTest(unittest.TestCase):
