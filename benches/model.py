@@ -12,6 +12,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from figures import note, number  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
 MODEL = os.path.join(ROOT, "model", "hubeam.sv")
@@ -42,18 +45,6 @@ LOG_FAILURE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborte
 
 class ModelError(Exception):
     pass
-
-
-def note(text):
-    print(text, flush=True)
-
-
-def number(text):
-    try:
-        value = float(text)
-    except ValueError:
-        return None
-    return value if math.isfinite(value) else None
 
 
 # Records
