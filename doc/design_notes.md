@@ -155,3 +155,7 @@ With hubeam_ctrl inside the sequence bench through d_cosim, the first run stoppe
 ## Model edge without the loop
 
 The model's enable edge was first fitted with R fed from an ideal current source and the loop closed. At slow_cold R ran to 5.7 V and the loop never started, because nothing limits an ideal source. The edge deck now holds G at the core's full-scale level with the amplifier cut off from the gates, so the edge it fits is that of the cascode gates. The model therefore has no slewing of G and no sense handover, and its settling tail fits to zero at every corner. Its DAC deck runs hb_bias with BIASEN and VMID from bench sources, because hb_bias, hb_cgsw and hb_dac enabled together found no operating point at typ.
+
+## Flow settings for hubeam_ctrl
+
+The stock flow's synthesis ran ABC with a delay target of 0, because it reads the clock period from an SDC only when that sets clk_period, so flow/config.mk gives ABC_CLOCK_PERIOD_IN_PS of 20000. A hold uncertainty of 0.25 ns, the same as for setup, made the flow insert 56 hold buffers into a block of 109 cells. The SDC now keeps 0.25 ns for setup and 0.05 ns for hold, and the routed block meets hold at both corners with a small margin (development runs of the flow bench, not kept).
