@@ -263,6 +263,19 @@ def loopgain(args):
 
 # Enable edges
 
+def deepest_fall(points, start, final):
+    # A dip counts only where the current has come down from a higher value
+    dip = 0.0
+    highest = None
+    for when, value in points:
+        if when < start:
+            continue
+        if highest is not None and value < highest:
+            dip = max(dip, (final - value) / final * 100)
+        highest = value if highest is None else max(highest, value)
+    return dip
+
+
 def pulse_edges(path, times, current, rise_time, fall_time, next_rise, position):
     label = f"{path} pulse {position}"
     if fall_time - FINAL_WINDOW < rise_time:
@@ -281,6 +294,8 @@ def pulse_edges(path, times, current, rise_time, fall_time, next_rise, position)
     outside = last_outside(on, 0.99 * final, 1.01 * final)
     settle = 0.0 if outside is None else outside - rise_time
     peak = (max(value for _, value in on) - final) / final * 100
+    half = first_rise(on, 0.5 * final)
+    dip = deepest_fall(on, high, final)
 
     # measure the fall after en drops
     stop = times[-1] if next_rise is None else next_rise
@@ -292,9 +307,11 @@ def pulse_edges(path, times, current, rise_time, fall_time, next_rise, position)
         where = "the record ends" if next_rise is None else "en rises again"
         raise FigureError(f"{label}: LED current does not fall below 10 % of final before {where}")
 
-    values = {"rise": high - low, "fall": end_fall - start_fall, "settle": settle, "peak": peak}
+    values = {"rise": high - low, "fall": end_fall - start_fall, "settle": settle, "peak": peak,
+              "dip": dip, "ton": half - rise_time}
     note(f"pulse {position}: final {final * 1e3:.5g} mA, rise {values['rise'] * NS:.4g} ns, "
-         f"fall {values['fall'] * NS:.4g} ns, settle {settle * NS:.4g} ns, peak {peak:+.3f} %")
+         f"fall {values['fall'] * NS:.4g} ns, settle {settle * NS:.4g} ns, peak {peak:+.3f} %, "
+         f"dip {dip:.3f} %, on {values['ton'] * NS:.4g} ns")
     return values
 
 
@@ -316,6 +333,8 @@ def edges(args):
         ("fall_ns", max(result["fall"] for result in results) * NS),
         ("settle_ns", max(result["settle"] for result in results) * NS),
         ("peak_pct", max(result["peak"] for result in results)),
+        ("dip_pct", max(result["dip"] for result in results)),
+        ("ton_ns", max(result["ton"] for result in results) * NS),
     ]
 
 
@@ -467,6 +486,69 @@ def sequence(args):
     return [("bad_steps", bad)]
 
 
+# Noise of the LED current
+
+def band_power(frequency, density, low, high):
+    # Each segment is taken as a power law, which 1/f and white noise both are
+    if frequency[0] > low or frequency[-1] < high:
+        raise FigureError(f"the record spans {frequency[0]:g} to {frequency[-1]:g} Hz, not {low:g} to {high:g} Hz")
+    power = 0.0
+    for f0, f1, d0, d1 in zip(frequency, frequency[1:], density, density[1:]):
+        lo, hi = max(f0, low), min(f1, high)
+        if hi <= lo:
+            continue
+        if d0 <= 0 or d1 <= 0:
+            raise FigureError(f"density not positive between {f0:g} and {f1:g} Hz")
+        slope = 2 * math.log(d1 / d0) / math.log(f1 / f0)
+        start = d0 * d0 * (lo / f0) ** slope
+        if abs(slope + 1) < 1e-9:
+            power += start * lo * math.log(hi / lo)
+        else:
+            power += start * lo / (slope + 1) * ((hi / lo) ** (slope + 1) - 1)
+    return power
+
+
+def density_at(frequency, density, when):
+    index = bisect.bisect_left(frequency, when)
+    if index < len(frequency) and frequency[index] == when:
+        return density[index]
+    if index == 0 or index == len(frequency):
+        raise FigureError(f"{when:g} Hz lies outside the record")
+    f0, f1, d0, d1 = frequency[index - 1], frequency[index], density[index - 1], density[index]
+    return d0 * (d1 / d0) ** (math.log(when / f0) / math.log(f1 / f0))
+
+
+def read_current(path):
+    try:
+        with open(path) as handle:
+            fields = handle.read().split()
+    except OSError as error:
+        raise FigureError(f"cannot read {path}: {error.strerror}")
+    value = number(fields[1]) if len(fields) == 2 and fields[0] == "dc" else None
+    if value is None:
+        raise FigureError(f"{path}: expected 'dc CURRENT'")
+    return value
+
+
+def noise(args):
+    figures = []
+    for label, setting, record, current in (("fs", args.fs_setting, args.fs, args.fs_dc),
+                                            ("c1", args.c1_setting, args.c1, args.c1_dc)):
+        # the circuit must sit at its setting, or the noise belongs to another state
+        dc = read_current(current)
+        if abs(dc / setting - 1) > 0.1:
+            raise FigureError(f"{current}: OUT carries {dc:g} A, not within 10 % of the setting {setting:g} A")
+        table = read_table(record, ["frequency", "density"], scale="frequency")
+        rms = math.sqrt(band_power(table["frequency"], table["density"], 0.1, 10))
+        if rms <= 0:
+            raise FigureError(f"{record}: no noise from 0.1 to 10 Hz")
+        at_1hz = density_at(table["frequency"], table["density"], 1.0)
+        note(f"{label}: {rms * 1e9:.4g} nA rms from 0.1 to 10 Hz, {rms / setting * 1e6:.4g} ppm of {setting:g} A")
+        figures += [(f"noise_{label}_db", 20 * math.log10(setting / rms)),
+                    (f"noise_{label}_1hz_na", at_1hz * 1e9)]
+    return figures
+
+
 # Worst of a list
 
 def worst(args):
@@ -529,6 +611,15 @@ def build_parser():
     command.add_argument("file")
     command.add_argument("--steps", required=True)
     command.set_defaults(handler=sequence)
+
+    command = commands.add_parser("noise", help="LED-current noise from 0.1 to 10 Hz")
+    command.add_argument("--fs", required=True, metavar="FILE", help="density at full scale")
+    command.add_argument("--fs-dc", required=True, metavar="FILE")
+    command.add_argument("--fs-setting", type=float, required=True, metavar="AMPS")
+    command.add_argument("--c1", required=True, metavar="FILE", help="density at code 1")
+    command.add_argument("--c1-dc", required=True, metavar="FILE")
+    command.add_argument("--c1-setting", type=float, required=True, metavar="AMPS")
+    command.set_defaults(handler=noise)
 
     command = commands.add_parser("worst", help="largest or smallest of a labelled list")
     command.add_argument("name")

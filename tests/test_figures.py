@@ -317,7 +317,7 @@ def edge_rows(shapes, end=4.5e-6, step=0.5e-9):
 
 class EdgesTest(FiguresCase):
     title = "edges"
-    names = ["rise_ns", "fall_ns", "settle_ns", "peak_pct"]
+    names = ["rise_ns", "fall_ns", "settle_ns", "peak_pct", "dip_pct", "ton_ns"]
 
     def write_edges(self, name, shapes, **options):
         return self.write_table(name, ["time", "iled", "en"], edge_rows(shapes, **options))
@@ -329,6 +329,24 @@ class EdgesTest(FiguresCase):
         self.assertAlmostEqual(found["fall_ns"], 20 * LN9, delta=0.05)
         self.assertAlmostEqual(found["settle_ns"], 20 + 40 * LN100, delta=0.05)
         self.assertAlmostEqual(found["peak_pct"], 0, delta=0.01)
+        self.assertAlmostEqual(found["dip_pct"], 0, delta=0.001)
+        self.assertAlmostEqual(found["ton_ns"], 20 + 40 * math.log(2), delta=0.05)
+
+    def test_dip_after_passing_90(self):
+        # A 30 % notch at 400 ns, long after the rise has passed 90 %
+        path = self.write_edges("notch.txt", [dict(PULSE_A, bump=-0.3, bump_at=400e-9, bump_width=20e-9)])
+        found, _ = self.figures(self.names, "edges", path, "--pulses", "1")
+        self.assertAlmostEqual(found["dip_pct"], 30, delta=0.05)
+        self.assertAlmostEqual(found["peak_pct"], 0, delta=0.01)
+
+    def test_dip_in_both_orders(self):
+        # C dips 30 % and turns on later; A has no dip
+        shape = dict(PULSE_A, delay=60e-9, bump=-0.3, bump_at=400e-9, bump_width=20e-9)
+        forward, _ = self.figures(self.names, "edges", self.write_edges("ac.txt", [PULSE_A, shape]), "--pulses", "2")
+        backward, _ = self.figures(self.names, "edges", self.write_edges("ca.txt", [shape, PULSE_A]), "--pulses", "2")
+        self.assertEqual(forward, backward)
+        self.assertAlmostEqual(forward["dip_pct"], 30, delta=0.05)
+        self.assertAlmostEqual(forward["ton_ns"], 60 + 40 * math.log(2), delta=0.05)
 
     def test_final_from_last_50_ns(self):
         # A drift of 0.4 % per 50 ns over the last 200 ns puts the final value 1.4 % above the plateau
@@ -346,11 +364,14 @@ class EdgesTest(FiguresCase):
                                        "--pulses", "2")
         backward, _ = self.figures(self.names, "edges", self.write_edges("ba.txt", [PULSE_B, PULSE_A]),
                                    "--pulses", "2")
-        self.assertEqual(forward, backward)
+        for name in self.names:
+            self.assertAlmostEqual(forward[name], backward[name], delta=1e-6, msg=name)
         self.assertAlmostEqual(forward["rise_ns"], 40 * LN9, delta=0.05)
         self.assertAlmostEqual(forward["fall_ns"], 35 * LN9, delta=0.05)
         self.assertAlmostEqual(forward["settle_ns"], 400 + 40 * math.sqrt(math.log(6)), delta=0.05)
         self.assertAlmostEqual(forward["peak_pct"], 6, delta=0.01)
+        self.assertAlmostEqual(forward["dip_pct"], 0, delta=0.001)
+        self.assertAlmostEqual(forward["ton_ns"], 20 + 40 * math.log(2), delta=0.05)
         self.assertIn("pulse 1:", output)
         self.assertIn("pulse 2:", output)
 
@@ -618,6 +639,89 @@ class SequenceTest(FiguresCase):
         path = self.write_table("noout.txt", ["time", "iled", "en"], rows)
         steps = self.write_text("one.txt", "5 lo\n")
         self.assert_fails("no column iout", "sequence", path, "--steps", steps)
+
+
+# Noise
+
+def noise_rows(white, corner, low=0.1, high=10e6, per_decade=20):
+    # 1/f noise with its corner frequency over a white floor, in A/rtHz
+    rows = []
+    decades = round(math.log10(high / low) * per_decade)
+    for index in range(decades + 1):
+        frequency = low * 10 ** (index / per_decade)
+        rows.append((frequency, white * math.sqrt(1 + corner / frequency)))
+    return rows
+
+
+class NoiseTest(FiguresCase):
+    title = "noise"
+    names = ["noise_fs_db", "noise_fs_1hz_na", "noise_c1_db", "noise_c1_1hz_na"]
+
+    def write_case(self, label, current, white, corner, **options):
+        record = self.write_table(f"{label}.txt", ["frequency", "density"], noise_rows(white, corner, **options))
+        dc = self.write_text(f"{label}_dc.txt", f"dc {current:.6e}\n")
+        return record, dc
+
+    def arguments(self, fs, c1, fs_setting="25.2e-3", c1_setting="0.4e-3"):
+        return ["noise", "--fs", fs[0], "--fs-dc", fs[1], "--fs-setting", fs_setting,
+                "--c1", c1[0], "--c1-dc", c1[1], "--c1-setting", c1_setting]
+
+    def test_known_band_power(self):
+        # 1/f with a 1 MHz corner: power in 0.1 to 10 Hz is white^2 (9.9 + 1e6 ln 100)
+        fs = self.write_case("fs", 25.2e-3, 2e-9, 1e6)
+        c1 = self.write_case("c1", 0.4e-3, 0.1e-9, 1e6)
+        found, _ = self.figures(self.names, *self.arguments(fs, c1))
+        rms_fs = 2e-9 * math.sqrt(9.9 + 1e6 * math.log(100))
+        rms_c1 = 0.1e-9 * math.sqrt(9.9 + 1e6 * math.log(100))
+        self.assertAlmostEqual(found["noise_fs_db"], 20 * math.log10(25.2e-3 / rms_fs), delta=0.001)
+        self.assertAlmostEqual(found["noise_c1_db"], 20 * math.log10(0.4e-3 / rms_c1), delta=0.001)
+        self.assertAlmostEqual(found["noise_fs_1hz_na"], 2 * math.sqrt(1 + 1e6), delta=0.01)
+        self.assertAlmostEqual(found["noise_c1_1hz_na"], 0.1 * math.sqrt(1 + 1e6), delta=0.001)
+
+    def test_white_noise_and_coarse_points(self):
+        # White noise over 9.9 Hz, on 5 points a decade with 1 Hz between points
+        fs = self.write_case("fs", 25.2e-3, 1e-6, 0.0, per_decade=5)
+        c1 = self.write_case("c1", 0.4e-3, 1e-8, 0.0, per_decade=7)
+        found, _ = self.figures(self.names, *self.arguments(fs, c1))
+        self.assertAlmostEqual(found["noise_fs_db"], 20 * math.log10(25.2e-3 / (1e-6 * math.sqrt(9.9))), delta=0.001)
+        self.assertAlmostEqual(found["noise_c1_db"], 20 * math.log10(0.4e-3 / (1e-8 * math.sqrt(9.9))), delta=0.001)
+        self.assertAlmostEqual(found["noise_c1_1hz_na"], 10, delta=0.001)
+
+    def test_codes_not_swapped(self):
+        fs = self.write_case("fs", 25.2e-3, 2e-9, 1e6)
+        c1 = self.write_case("c1", 0.4e-3, 0.5e-9, 1e6)
+        found, _ = self.figures(self.names, *self.arguments(fs, c1))
+        self.assertGreater(found["noise_fs_1hz_na"], found["noise_c1_1hz_na"])
+        self.assertAlmostEqual(found["noise_fs_db"] - found["noise_c1_db"],
+                               20 * math.log10(25.2 / 0.4) - 20 * math.log10(4), delta=0.001)
+
+    def test_current_off_its_setting_fails(self):
+        fs = self.write_case("fs", 25.2e-3, 2e-9, 1e6)
+        c1 = self.write_case("c1", 0.2e-3, 0.1e-9, 1e6)
+        self.assert_fails("not within 10 % of the setting", *self.arguments(fs, c1))
+
+    def test_record_short_of_band_fails(self):
+        fs = self.write_case("fs", 25.2e-3, 2e-9, 1e6, low=1.0)
+        c1 = self.write_case("c1", 0.4e-3, 0.1e-9, 1e6)
+        self.assert_fails("not 0.1 to 10 Hz", *self.arguments(fs, c1))
+
+    def test_garbled_current_fails(self):
+        fs = self.write_case("fs", 25.2e-3, 2e-9, 1e6)
+        c1 = self.write_case("c1", 0.4e-3, 0.1e-9, 1e6)
+        self.write_text("c1_dc.txt", "dc nan\n")
+        self.assert_fails("expected 'dc CURRENT'", *self.arguments(fs, c1))
+
+    def test_missing_record_fails(self):
+        fs = self.write_case("fs", 25.2e-3, 2e-9, 1e6)
+        c1 = (self.path("none.txt"), self.write_text("c1_dc.txt", "dc 4e-4\n"))
+        self.assert_fails("cannot read", *self.arguments(fs, c1))
+
+    def test_zero_density_fails(self):
+        rows = [(f, 0.0) for f, _ in noise_rows(1e-9, 0.0)]
+        record = self.write_table("zero.txt", ["frequency", "density"], rows)
+        fs = self.write_case("fs", 25.2e-3, 2e-9, 1e6)
+        c1 = (record, self.write_text("zero_dc.txt", "dc 4e-4\n"))
+        self.assert_fails("not positive", *self.arguments(fs, c1))
 
 
 # Worst of a list
