@@ -218,7 +218,8 @@ Vd0 d0s 0 pwl(0n 0 1160n 0 1161n {vdd} 2300n {vdd} 2301n 0 2320n 0 2321n {vdd} 2
 .control
 set num_threads=1
 echo "running the code walk, 349 codes in 7 us"
-tran 0.5n 7u 0 0.5n
+option reltol=1e-3
+tran 0.5n 7u 0 5n
 write hb_drv_stress.raw
 echo "wrote hb_drv_stress.raw for benches/stress.py"
 
