@@ -5,13 +5,17 @@ PYTHON ?= python3
 SEQUENCE_RUN = build/signoff/hubeam.sim.sequence/spec/sequence/typ
 COSIM = build/cosim/sequence_ctrl.vvp
 
-.PHONY: sim test unit signoff stimulus cosim layout layout_plot extract crossings
+.PHONY: sim test unit signoff stimulus cosim layout layout_plot extract crossings python_packages
 
 # the whole circuit through its pulse sequence at the typical corner
-sim: cosim
+sim: cosim python_packages
 	$(SIGNOFF) sim signoff/hubeam.toml sequence --corner typ --samples 0
 	$(PYTHON) benches/figures.py sequence $(SEQUENCE_RUN)/sequence.txt --steps benches/sequence.steps
 	$(PYTHON) benches/plot_sequence.py $(SEQUENCE_RUN)/sequence.txt doc/sequence.png
+
+# Python packages that the plot scripts import, from PyPI where missing
+python_packages:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { echo "installing matplotlib"; $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib; }
 
 # everything CI runs
 test: unit signoff
