@@ -11,7 +11,7 @@ XNX X SENSE INN VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XPX X SENSEB INN VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * damping between the amplifier inputs
-XRD R INN VSS rppd w=0.5u l=77u b=0                             ; about 40 kohm, carries no current once R = INN
+XRD R INN VSS rppd w=0.5u l=92u b=0                             ; about 48 kohm for the amplifier's code-1 noise, carries no current once R = INN
 
 * R held at VSS while disabled
 * A code change while EN is low kicks the floating R node through the DAC switches, down to -0.17 V at fast_hot.

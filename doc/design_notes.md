@@ -123,8 +123,71 @@ Attempts, each on the whole circuit in the enable bench:
 | 1 | output device twice as wide, twice the slew boost in the first stage's tail and sinks | worse: +23 % at slow_cold and +30 % at typ, because G swings faster into the same late reversal |
 | 2 | the cascode-gate slew sources scaled to the halved cascode (35 to 20 uA) | kept: code 63 peaks +0.2 to +5.7 %, code 8 still +10 to +13 % |
 | 3 | before SENSE, the sense input taken from a replica of X (a 10 um cascode on VCG over one output unit on G) | dropped: code 8 +0.003 % at typ, but codes 40 and 63 rise to +5 to +6 % with a 206 ns rise at typ, +14 % at fast_hot, and code 1 never turns on at slow_cold, because the replica's unit adds a positive path from G to the sense input that is half of the main path at code 1 |
+| 4 | o1 and nb1 preset to replicas for the first 19 to 30 ns after ENI (next note) | kept: code 63 peaks +0.2 to +1.8 % at typ, slow_cold and fast_hot, but code 1 in the high range now peaks +26 to +29 % and dips 41 to 50 % at SENSE |
 
 The enable bench now runs codes 1, 8, 40 and 63 in both ranges, and a project row holds its largest peak to 5 %. It is not met, and signoff/pending lists it with its figure.
+
+## Late start of G at enable
+
+While EN is low, the amplifier's first-stage output o1 is held at VDD. After ENI rises, the first stage had to slew o1 down through the 8 pF Miller capacitor before XPO sourced into G, and its sinks could not help at first: nb1 took 45 ns to come within 10 % of its level (10 uA into about 2 pF of sink gates), and until then the PMOS loads drove o1 back up. G crossed 0.1 V only 130 ns after ENI at typ and 198 ns at slow_cold (code 63, high range), while the DAC had been running into R since about 40 ns, so R wound up towards VDD.
+
+hb_ea now makes its own pulse of 19 to 30 ns from ENI (a 60 kohm rppd into 0.6 pF, an inverter and a NAND with ENI), and during the pulse it presets three nodes:
+
+- cm, the Miller capacitor's plate at o1's end, is tied to a PMOS diode four times the size of XPO, carrying four times XPO's 80 uA, so that o1 starts at XPO's working level;
+- nb1 is tied to a diode of 12 copies of XNB1 at 10 uA each, so that the sinks and XNO have their bias at the pulse's end;
+- G is held at VSS, so that the Miller capacitor cannot pull it below VSS while cm moves.
+
+Both replicas take their current through rppd resistors from a PMOS switch that conducts only during the pulse (about 480 uA for the pulse's length), because the bias from IBEA itself needs 15 ns after ENI. ENB resets the delay node, so a code-0 window of 20 ns already gives a full pulse. The pulse widths are 23.3 ns at typ, 30.3 ns at slow_cold and 18.6 ns at fast_hot. The rppd and cmim spreads (10 % each, in the same direction as the MOS corner) set most of that range, so no RC trim fits every corner between 20 and 30 ns. The presets settle within 8 ns at fast_hot, so the short end does no harm.
+
+Three failures came first. With the replicas fed from the pulse gate's own output, that node reached only 0.85 V. With a replica current copied from IBEA, the preset started 12 ns late. With the switch on o1 instead of cm, cm was still 0.1 V above o1 at the pulse's end at slow_cold (XRZ and the capacitor make a 16 ns time constant), and o1 jumped back up to cm when the switch opened.
+
+Enable bench, code 63 high range, schematic:
+
+| corner | G above 0.1 V | G at 90 % | R above 0.6 V | largest R | peak |
+|---|---|---|---|---|---|
+| typ, before | 130 ns | 221 ns | 203 ns | 1.176 V | +1.0 % |
+| typ, now | 42 ns | 128 ns | 110 ns | 1.156 V | +0.8 % |
+| slow_cold, before | 198 ns | 329 ns | 309 ns | 1.065 V | +0.002 % |
+| slow_cold, now | 76 ns | 193 ns | 173 ns | 1.064 V | +0.2 % |
+| fast_hot, before | 93 ns | 158 ns | 138 ns | 1.280 V | +4.8 % |
+| fast_hot, now | 36 ns | 100 ns | 78 ns | 1.229 V | +0.6 % |
+
+R still winds up at full scale. Once the DAC current arrives, G can rise no faster than the boosted first stage's 40 uA into the 8 pF Miller capacitor, about 5 V/us, so it needs about 100 ns more to reach its level. At code 8, R now stays below 0.6 V at fast_hot (83 ns above it before) and 24 ns above it at typ (131 ns before).
+
+At code 1, G now settles before CASON, so the light is up before SENSE and shows the SENSE step that it used to miss. In the high range the current peaks +27 % and dips 47 % at typ (+0.01 % and no dip before), and the low-range rise stretches to 118 ns. Two steps add up at SENSE. The sense input moves from VY (0.25 V) to X (0.5 V at code 1), which the cascode-gate level that tracks the code removes, and the boost ends, which kicks nb1 up by 20 mV through the boost sinks' gates, so XNO pulls G down. A development run with a bench source holding the sense input at X's level (0.508 V) before SENSE, in place of the code-tracking level, still dipped 48 %. In the same set-up, filtering XNO's gate from nb1 (100 kohm) and slowing the boost's end (100 kohm and 0.3 pF on each switch gate) took the dip to 39 %, but raised the code-63 peak from +1.6 to +5.3 % and the code-1 settle time by 110 ns, so neither was kept.
+
+The restart bench now settles in 433 ns at typ (375 ns before) and 449 ns at slow_cold (461 ns before), and the startup bench in 234 and 433 ns (271 and 454 ns before). At typ the restart takes longer because the current overshoots +1.15 % after SENSE (+0.41 % before), whose cause was not isolated.
+
+## Amplifier share of the LED-current noise
+
+At typ the amplifier took 21 % of the 0.1 to 10 Hz noise power of the LED current at code 63 and 38 % at code 1 (high range). Its input noise reaches the current through the difference between MREF's and the output units' drain voltages at full scale, and through the damping resistor XRD at code 1, where MREF is saturated. The sinks, the loads and the input pair were given area, and XRD grew from 40 to 48 kohm. Noise bench at typ, each group's power as a share of the old total:
+
+| group | size before | size now | code 63 | code 1 |
+|---|---|---|---|---|
+| input pair XP1, XP2 | 20 by 1 um | 56 by 0.7 um | 7.7 to 3.6 % | 12.0 to 5.2 % |
+| sinks XN1, XN2 | 8 by 2 um | 18 by 8 um | 9.3 to 0.4 % | 17.1 to 0.6 % |
+| loads XP5, XP6 | 8 by 2 um | 16 by 4 um | 4.1 to 0.6 % | 9.1 to 0.9 % |
+| whole amplifier | | | 21.1 to 4.5 % | 38.4 to 6.7 % |
+
+The amplifier's noise power fell 4.7 times at code 63 and 5.7 times at code 1, and noise_fs_db and noise_c1_db read 76.27 and 66.98 dB (75.47 and 65.32 dB before). The input pair now sets most of what is left. Its area is held at twice the old one because its gate loads R, and the shorter L keeps it deeper in weak inversion, which lowers what the sinks and loads add at its input.
+
+Each lever costs phase margin at code 1, where the crossover rose from 3.3 to 4.7 MHz (typ). Measured in the stability bench at typ:
+
+| change | code-1 phase margin |
+|---|---|
+| before | 83.4 deg |
+| all of the above | 64.8 deg |
+| loads at 24 by 6 um instead of 16 by 4 um | about 6 deg less |
+| pair at 40 by 1 um instead of 20 by 1 um, other sizes equal | 3 deg less |
+| XRD at 80 instead of 40 kohm (four times less code-1 noise from the amplifier) | 21 deg less, down to 47 deg |
+
+The loads' cost comes from the pole at their common gate, which falls with their area while the crossover stays put. XRD costs twice: the crossover rises with it, and with R's own capacitance it makes a pole that falls with it.
+
+Note that the kit's NMOS carries more current per square at long L (reverse short-channel effect). A sink of 32 by 8 um, at XNB1's W/L of 4, carried 22 uA at the gate voltage where XNB1 carries 10 uA, so the folded cascode ran at the wrong bias and the noise figures of the first sizes were wrong. The sinks are 18 by 8 um, which carry 9.9 uA at typ, 12.2 uA at ss and -40 C, and 8.6 uA at ff and 85 C when mirrored from XNB1 at 10 uA (a mirror deck at 0.25 V of drain voltage). The PMOS loads take their gate level from the fold current, so they keep the old W/L.
+
+The boost sinks stay at 8 by 2 um, three copies a side at the sinks' current density, because they only conduct before SENSE and area there buys no noise. Made like the sinks, they put 1500 um2 of gate on nb1. Switched at the source, the jump of their sources at SENSE kicked nb1 up by 80 mV, XNO pulled G down with it, and the code-1 current dipped 78 %. Switched at the gate instead, they turned off before the tail's boost did, so both fold nodes fell, o1 dropped and G rose: the code-1 current peaked +296 %.
+
+The phase margins are now 64.8 to 71.6 deg over the four corners, and the full-scale supply current at typ is 413.9 uA (413.1 uA before).
 
 ## VMID pulled down when VDD drops at -40 C
 
