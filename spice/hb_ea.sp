@@ -60,9 +60,10 @@ XPN1 pn ENI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XPN2 pn dlb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XNN1 pn ENI nn VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XNN2 nn dlb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XPPI pp pn VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XPPI pp pn VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
 XNPI pp pn VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XPV  vp pn VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2          ; feeds both presets, about 480 uA during the pulse only
+XPV  vp pn VDD VDD sg13_lv_pmos w=30u l=0.3u ng=2           ; feeds both presets, about 480 uA during the pulse only; L 0.3 leaks a fifth while disabled
+XCV  vp VSS cap_cmim w=12u l=12u                           ; 0.2 pF, without it pn's edge kicked vp to -0.15 V through XPV
 
 * Preset o1 to a replica of the output device
 * Without it o1 starts at VDD and the first stage must slew it through the Miller capacitor
@@ -70,7 +71,8 @@ XPV  vp pn VDD VDD sg13_lv_pmos w=20u l=0.13u ng=2          ; feeds both presets
 * capacitor's own plate cm, not o1, because XRZ and the capacitor take 16 ns to follow o1.
 XRNB vp nr VSS rppd w=0.5u l=63u b=0                       ; about 20 uA, ready before the bias from IBEA
 XNRB nr nr VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1
-XNR  rd nr VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1 m=16     ; 320 uA charges the Miller capacitor within the pulse
+XSR  rd pp rs VSS sg13_lv_nmos w=8u l=0.13u ng=1            ; stacked on XNR, whose leakage alone drew 0.3 uA through XPR while disabled at fast_hot
+XNR  rs nr VSS VSS sg13_lv_nmos w=2u l=0.25u ng=1 m=16     ; 320 uA charges the Miller capacitor within the pulse
 XPR  rd rd VDD VDD sg13_lv_pmos w=320u l=0.5u ng=32        ; four times XPO at four times its 80 uA
 XSN  cm pp rd VSS sg13_lv_nmos w=8u l=0.13u ng=1           ; wide enough for rd at 0.58 V, ss and -40 C
 XSP  cm pn rd VDD sg13_lv_pmos w=16u l=0.13u ng=2

@@ -139,18 +139,18 @@ hb_ea now makes its own pulse of 19 to 30 ns from ENI (a 60 kohm rppd into 0.6 p
 
 Both replicas take their current through rppd resistors from a PMOS switch that conducts only during the pulse (about 480 uA for the pulse's length), because the bias from IBEA itself needs 15 ns after ENI. ENB resets the delay node, so a code-0 window of 20 ns already gives a full pulse. The pulse widths are 23.3 ns at typ, 30.3 ns at slow_cold and 18.6 ns at fast_hot. The rppd and cmim spreads (10 % each, in the same direction as the MOS corner) set most of that range, so no RC trim fits every corner between 20 and 30 ns. The presets settle within 8 ns at fast_hot, so the short end does no harm.
 
-Three failures came first. With the replicas fed from the pulse gate's own output, that node reached only 0.85 V. With a replica current copied from IBEA, the preset started 12 ns late. With the switch on o1 instead of cm, cm was still 0.1 V above o1 at the pulse's end at slow_cold (XRZ and the capacitor make a 16 ns time constant), and o1 jumped back up to cm when the switch opened.
+Five failures came first. With the replicas fed from the pulse gate's own output, that node reached only 0.85 V. With a replica current copied from IBEA, the preset started 12 ns late. With the switch on o1 instead of cm, cm was still 0.1 V above o1 at the pulse's end at slow_cold (XRZ and the capacitor make a 16 ns time constant), and o1 jumped back up to cm when the switch opened. While disabled at fast_hot, the replica sink's own leakage drew 0.3 uA from VDD through XPR, so a switch (XSR) is stacked on it, and XPV has L 0.3 um. hb_ea now adds 0.09 uA to the disabled current (disabled bench 4.47 uA at fast_hot, 4.38 uA before), most of it gate leakage of the larger loads. The wider XPV then kicked vp to -0.15 V through its gate at the pulse's start (1.47 V on it at fast_hot), which 0.2 pF on vp removes.
 
 Enable bench, code 63 high range, schematic:
 
 | corner | G above 0.1 V | G at 90 % | R above 0.6 V | largest R | peak |
 |---|---|---|---|---|---|
 | typ, before | 130 ns | 221 ns | 203 ns | 1.176 V | +1.0 % |
-| typ, now | 42 ns | 128 ns | 110 ns | 1.156 V | +0.8 % |
+| typ, now | 44 ns | 131 ns | 113 ns | 1.158 V | +0.8 % |
 | slow_cold, before | 198 ns | 329 ns | 309 ns | 1.065 V | +0.002 % |
-| slow_cold, now | 76 ns | 193 ns | 173 ns | 1.064 V | +0.2 % |
+| slow_cold, now | 79 ns | 195 ns | 176 ns | 1.064 V | +0.2 % |
 | fast_hot, before | 93 ns | 158 ns | 138 ns | 1.280 V | +4.8 % |
-| fast_hot, now | 36 ns | 100 ns | 78 ns | 1.229 V | +0.6 % |
+| fast_hot, now | 39 ns | 102 ns | 80 ns | 1.235 V | +0.6 % |
 
 R still winds up at full scale. Once the DAC current arrives, G can rise no faster than the boosted first stage's 40 uA into the 8 pF Miller capacitor, about 5 V/us, so it needs about 100 ns more to reach its level. At code 8, R now stays below 0.6 V at fast_hot (83 ns above it before) and 24 ns above it at typ (131 ns before).
 
