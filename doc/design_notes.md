@@ -222,3 +222,31 @@ The model's enable edge was first fitted with R fed from an ideal current source
 ## Flow settings for hubeam_ctrl
 
 The stock flow's synthesis ran ABC with a delay target of 0, because it reads the clock period from an SDC only when that sets clk_period, so flow/config.mk gives ABC_CLOCK_PERIOD_IN_PS of 20000. A hold uncertainty of 0.25 ns, the same as for setup, made the flow insert 56 hold buffers into a block of 109 cells. The SDC now keeps 0.25 ns for setup and 0.05 ns for hold, and the routed block meets hold at both corners with a small margin (development runs of the flow bench, not kept).
+
+## CI time of the benches
+
+CI used 334 minutes of CPU on commit 65ffa01, which a machine with 2 cores cannot finish within 120 minutes. Most of it went to benches that wait out transients for static figures, and to step bursts that cost more than they saved. Every row, corner, code and sample is kept; the benches now reach the same figures in fewer time points.
+
+- fs reads each range from an operating point that ngspice finds by a 2 us power-up in steps of at most 10 ns (`optran`), in place of a 6.4 us transient through two enable sequences.
+- linearity starts each range from such an operating point at code 63 and steps the code down to 1 with EN high, 400 ns a code, with the step allowed to grow to 50 ns. Code 0 comes from an operating point with every code pin low. No timer switches during the steps, so the bench runs at a relative tolerance of 1e-3, which read the currents of every code within 0.01 % of 1e-4 in a third of the time. A dwell of 300 ns left codes 52 to 58 up to 0.016 % short, and of 200 ns up to 0.14 %, so the dwell stays at 400 ns. Each code is read at the end of its step rather than as a 50 ns mean, because the step there is often 50 ns long and ngspice's mean needs two points.
+- A DC sweep of the code would have been cheaper still, but ngspice's Newton does not follow the enabled circuit from one code to the next: a sweep through a behavioural code source needed gmin stepping at every point and stopped at code 57, and operating points from a `.nodeset` of the code-63 solution converged at codes 63 and 62 only.
+- The enable and sequence benches hold the step to 2.5 ns throughout. Their step bursts (a pulse corner every 2.5 ns for 0.8 us after each enable and 0.35 us after each turn-off) made ngspice cut the step after every corner, and held 95 % of the enable bench's 21954 time points. Without them the sequence bench stopped at typ 90 ns after a turn-off, at the LED diode, just as the bias hold timer handed the gates to PARK, so a burst of 150 ns stays at each turn-off. The sequence's requests are now 1.2 us long and 0.8 us apart (1.5 and 1.5 us before), which still reads each pulse 1 us after EN and its off state from 300 ns after EN falls.
+- The stability bench's power-ups take steps of at most 5 ns (2 ns before); 10 ns stopped at slow_cold at code 63 in the high range.
+- The input buffer bench lets the step grow to 5 ns (0.5 ns before). A relative tolerance of 1e-3 halved its time again but read the largest lv voltage 17 mV low, so it keeps 1e-4.
+
+The rewritten benches against their predecessors, on the same circuit (commit 75c5d41), typ unless a corner is named:
+
+| bench | figure | before | after |
+|---|---|---|---|
+| fs | err_lo_pct, err_hi_pct | 0.621349, 0.621151 | 0.621462, 0.621246 |
+| linearity | dnl_lo_lsb, inl_lo_lsb | 0.00539, 0.0161 | 0.00497, 0.0141 |
+| linearity | dnl_hi_lsb, inl_hi_lsb | 0.00472, 0.0146 | 0.00453, 0.0145 |
+| stability, slow_cold | pm_lo_deg, pm_hi_deg | 82.2667, 79.9895 | 82.2667, 79.9895 |
+| enable | rise_ns, fall_ns, settle_ns | 88.06, 119.11, 543.15 | 87.79, 119.04, 542.77 |
+| enable | peak_pct, dip_pct | 13.08, 41.38 | 13.54, 41.44 |
+| enable | lv_vmax_v, hv_vds_max_v, hv_vgd_max_v | 1.34899, 2.91580, 2.65292 | 1.35019, 2.91593, 2.65274 |
+| sequence | bad_steps | 0 | 0 |
+| drv_stress | lv_vmax_v, bad_outputs | 1.28541, 0 | 1.28522, 0 |
+| drv_stress, fast_hot | lv_vmax_v, bad_outputs | not run | 1.38504, 0 |
+
+The tolerance that these rows show is 0.0002 % of full scale, 0.002 LSB of DNL and INL (the code-0 current is now a settled operating point, 53 nA, where the old bench read -14 nA 400 ns after code 0), 0.5 ns of edge time and 0.5 % of the enable peak, whose sharpest part the finer step resolves better. The enable figures after the change come from a run without step bursts; the bench as kept adds the 150 ns burst at each turn-off.
