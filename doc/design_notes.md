@@ -242,11 +242,11 @@ The rewritten benches against their predecessors, on the same circuit (commit 75
 | linearity | dnl_lo_lsb, inl_lo_lsb | 0.00539, 0.0161 | 0.00497, 0.0141 |
 | linearity | dnl_hi_lsb, inl_hi_lsb | 0.00472, 0.0146 | 0.00453, 0.0145 |
 | stability, slow_cold | pm_lo_deg, pm_hi_deg | 82.2667, 79.9895 | 82.2667, 79.9895 |
-| enable | rise_ns, fall_ns, settle_ns | 88.06, 119.11, 543.15 | 87.79, 119.04, 542.77 |
-| enable | peak_pct, dip_pct | 13.08, 41.38 | 13.54, 41.44 |
-| enable | lv_vmax_v, hv_vds_max_v, hv_vgd_max_v | 1.34899, 2.91580, 2.65292 | 1.35019, 2.91593, 2.65274 |
+| enable | rise_ns, fall_ns, settle_ns | 88.06, 119.11, 543.15 | 87.82, 119.11, 542.77 |
+| enable | peak_pct, dip_pct | 13.08, 41.38 | 13.55, 41.44 |
+| enable | lv_vmax_v, hv_vds_max_v, hv_vgd_max_v | 1.34899, 2.91580, 2.65292 | 1.34899, 2.91605, 2.65274 |
 | sequence | bad_steps | 0 | 0 |
 | drv_stress | lv_vmax_v, bad_outputs | 1.28541, 0 | 1.28522, 0 |
 | drv_stress, fast_hot | lv_vmax_v, bad_outputs | not run | 1.38504, 0 |
 
-The tolerance that these rows show is 0.0002 % of full scale, 0.002 LSB of DNL and INL (the code-0 current is now a settled operating point, 53 nA, where the old bench read -14 nA 400 ns after code 0), 0.5 ns of edge time and 0.5 % of the enable peak, whose sharpest part the finer step resolves better. The enable figures after the change come from a run without step bursts; the bench as kept adds the 150 ns burst at each turn-off.
+The tolerance that these rows show is 0.0002 % of full scale, 0.002 LSB of DNL and INL (the code-0 current is now a settled operating point, 53 nA, where the old bench read -14 nA 400 ns after code 0), 0.5 ns of edge time and 0.5 % of the enable peak, whose sharpest part the finer step resolves better. The enable bench took 16639 time points after the change, against 21954 before.
