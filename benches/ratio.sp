@@ -6,9 +6,15 @@ Xdut vdd 0 r out x vcg1 vcg2 vy eni enb rngi rngb sense senseb zero ibea g g hb_
 Vdd vdd 0 {vdd}
 Vled vled 0 {vled}
 
-* 126 uA into R, the code-63 DAC current
-Ir vdd r 126u
+* 252 uA into R, the code-63 DAC current into MREF's two units
+Ir vdd r 252u
 Rir vdd r 10meg
+
+* R no higher than a diode above VDD, as the DAC's PMOS output holds it
+* At slow_cold ngspice's operating point falls back to a transient, in which the ideal source drove R
+* to 7.6 V while G was still low. With both inputs far above VDD the amplifier has no gain, so G stayed at VSS.
+Dclamp r vdd clamp
+.model clamp d(is=1e-14)
 
 * cascode gates from an hv replica at the cascodes' density
 Icg vled vcgr 25u
@@ -50,7 +56,7 @@ Rout outs out 1
 set num_threads=1
 op
 let iout = -i(Vout)
-let err_hi = (iout/(200*126e-6) - 1)*100
+let err_hi = (iout/(100*252e-6) - 1)*100
 echo "OUT $&iout A, R $&v(r) V, X $&v(x) V, G $&v(g) V, VCG $&v(vcgr) V, VY $&v(vy) V"
 echo "err_hi_pct = $&err_hi"
 .endc

@@ -9,7 +9,7 @@ Hubeam is a 6-bit current DAC that sinks up to 25.2 mA from the cathode of a PPG
              |  VY, VCG, PARK, IBEA      | R        |        VCG1 VCG2 on VCG, or on VY or PARK while off)
   EN, RNG,   |                           v          |
   D5..D0 --> hb_drv --ENI RNGI DP DN ZERO--> hb_core: hb_ea (R against X or VY) drives G
-                                                  MREF (1 unit) on G, drain R
+                                                  MREF (2 units) on G, drain R
                                                   slice 1 and slice 2: 100 units each on G,
                                                   drains X, hv cascodes on VCG1 and VCG2 --> OUT
 
@@ -99,7 +99,7 @@ hubeam_ctrl (rtl/hubeam_ctrl.sv) loads code and range from a shadow register whe
 
 ![hb_core as drawn](doc/hb_core_layout.png)
 
-layout/hb_core.py draws hb_core with klayout.db and the kit's PCells: the 201 output units (MREF and both slices) in one common-centroid array of 3 rows by 67 with MREF at its centre and a ring of dummies, the hv cascodes above it in their own thick-oxide region, and the error amplifier with its input pair and loads in ABBA, its Miller capacitor and damping resistor. The core is 244.2 by 107.0 um (26134 um2). `signoff run signoff/hb_core.toml` finds no DRC error (the kit's KLayout deck; density and antenna rules are not run), an LVS match, and the high-range mirror ratio of the extracted core alone (ratio_hi, 200 times the 126 uA into R, OUT at 0.6 V) within +0.08 to +0.26 % of ideal at the four corners against ±4 % (same CI run), and its planted layout fault (the X sense tap moved onto MREF's drain) is caught by LVS. The IR drops on the output path, which no simulation sees, are computed in doc/design_notes.md (Output current wiring).
+layout/hb_core.py draws hb_core with klayout.db and the kit's PCells. The 202 output units (MREF's two and both slices' 200) stand in one common-centroid array of 3 rows by 68, with MREF's units side by side at its centre, a ring of dummies and one more dummy at each end of the middle row. Each slice takes a checkerboard on the left half of the array, mirrored onto the right half, so that both slices' centroids fall on MREF's, which the script checks each time it draws the core. The hv cascodes stand above the array in their own thick-oxide region. The error amplifier lies below it in two rows, with its input pair and loads in ABBA and a dummy at each end of every matched pair, and its enable presets to the right. Its three MIM capacitors stand right of the array. The core is 274.4 by 127.2 um (34918 um2). `signoff run signoff/hb_core.toml` finds no DRC error (the kit's KLayout deck; density and antenna rules are not run), an LVS match, and the high-range mirror ratio of the extracted core alone (ratio_hi, OUT against 100 times the 252 uA into R, OUT at 0.6 V) within -0.11 to +0.05 % of ideal at the four corners against ±4 %, and its planted layout fault (the X sense tap moved onto MREF's drain) is caught by LVS. These figures come from a run outside CI on the commit that drew this layout. The row's description in the locked signoff/hb_core.limits.toml still names 200 times 126 uA, the same 25.2 mA with the former one-unit MREF. The IR drops on the output path, which no simulation sees, are computed in doc/design_notes.md (Output current wiring).
 
 ## Using it
 

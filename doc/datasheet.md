@@ -13,7 +13,7 @@ The output is a feedback-tail mirror. A binary-weighted PMOS DAC sets 2 to 126 u
              |  VY, VCG, PARK, IBEA      | R        |        VCG1 VCG2 on VCG, or on VY or PARK while off)
   EN, RNG,   |                           v          |
   D5..D0 --> hb_drv --ENI RNGI DP DN ZERO--> hb_core: hb_ea (R against X or VY) drives G
-                                                  MREF (1 unit) on G, drain R
+                                                  MREF (2 units) on G, drain R
                                                   slice 1 and slice 2: 100 units each on G,
                                                   drains X, hv cascodes on VCG1 and VCG2 --> OUT
 
@@ -118,7 +118,7 @@ LED current after EN rises, as a share of its final value, for codes 1, 8, 40 an
 
 ![hb_core as drawn](hb_core_layout.png)
 
-hb_core as drawn by layout/hb_core.py: 244.2 by 107.0 um, the 201 output units in one common-centroid array with MREF at its centre, the hv cascodes above, and the error amplifier.
+hb_core as drawn by layout/hb_core.py: 274.4 by 127.2 um, the 202 output units in one common-centroid array with MREF's two units at its centre, the hv cascodes above, the error amplifier below, and its capacitors to the right.
 
 ## LED headroom
 

@@ -86,19 +86,19 @@ The high-range full scale, 25.2 mA, runs from the OUT strap through the four cas
 | VSS strap | TopMetal2 over TopMetal1 | 11.2 um | 179 mA on TopMetal2 alone | 25.2 mA |
 | X bar | Metal3, Metal4 and Metal5 | 5.0 um | 30 mA | 1.7 mA along it, the rest enters and leaves vertically |
 | cascode source and drain strips | Metal2, 26 of each per slice | 0.4 um | 0.8 mA | 0.48 mA |
-| array drain and source straps | Metal3 | 0.7 um | 1.4 mA | 0.38 mA |
+| array drain and source straps | Metal3 | 0.7 um | 1.4 mA | 0.38 mA, 0.50 mA in the two drain straps that also take the units under MREF |
 | cuts from a cascode strip into its bar | Via2, 9 per strip | | 3.6 mA | 0.48 mA |
 | cuts from a unit strip to its strap | Via1 and Via2, 6 each per strip | | 2.4 mA | 0.13 mA |
 
 The extracted netlist carries capacitance only, so no simulation sees the IR drops. They were computed by hand from the typical sheet resistances of section 2.13 of the same specification (88 mohm/sq for Metal2 to Metal5, 18 for TopMetal1, 11 for TopMetal2) and the script's dimensions, with each unit's 126 uA entering its straps at the middle of its row.
 
-Each source strap carries 378 uA from the three rows to the VSS bar, whose edge lies 6.8 um from the first row's centre, with 4.4 um between rows. The units' sources sit 0.32, 0.46 and 0.53 mV above the bar, 0.44 mV on average. MREF shares the source diffusion of the middle row at the array's centre, so its source taps that mesh at the current centroid and sits 0.023 mV above the units' average. The drain straps carry the same current up to the X bar, 9.4 um from the top row's centre, and the drains sit 0.45, 0.59 and 0.66 mV below it, 0.56 mV on average. The X sense tap is a Metal4 line that carries no current, taken from the drain strap beside MREF in the middle row, 0.60 mV below the bar, so the drains sit 0.040 mV above it on average. Along the X bar (5.9 mohm per um) the cascode halves, slice 1 at both ends and slice 2 in the middle, feed the columns with a spread of 0.22 mV, and the columns' average lies 0.039 mV below the bar at the tap, which cancels the strap part to under 0.01 mV. In the low range only the end halves conduct, and the columns' average lies 0.31 mV above the tap.
+Each source strap carries 378 uA from the three rows to the VSS bar, whose edge lies 6.8 um from the first row's centre, with 4.4 um between rows. The units' sources sit 0.32, 0.46 and 0.53 mV above the bar, 0.44 mV on average. MREF's two units share the source diffusion of the middle row at the array's centre, so their sources tap that mesh at the current centroid and sit 0.024 mV above the units' average. The drain straps carry the same current up to the X bar, 9.4 um from the top row's centre, and the drains sit 0.45, 0.59 and 0.66 mV below it. The two units under MREF reach the X bar through a Metal4 bridge into the second drain strap on either side, whose units then sit 0.30 mV lower, so the drains sit 0.57 mV below the bar on average. The X sense tap is a Metal4 line that carries no current, taken from the drain strap beside MREF in the middle row, which the bridge passes over. It sits 0.60 mV below the bar, so the drains sit 0.032 mV above it on average. Along the X bar (5.9 mohm per um) the cascode halves, slice 1 at both ends and slice 2 in the middle, feed the columns with a spread of 0.22 mV, and the columns' average lies 0.039 mV below the bar at the tap, which cancels the strap part to under 0.01 mV. These X bar figures were computed for the former array of 67 columns with one MREF unit. A model of the bar with each cascode strip and each drain strap in its place moves them by under 0.01 mV for the present array. In the low range only the end halves conduct, and the columns' average lies 0.31 mV above the tap.
 
-Along the VSS strap (0.57 mohm per um with every level, 85 mohm over its 149 um) the drop depends on where the level above takes the current. Taken at one end or at both ends, MREF's source sits 0.09 mV above the units' average. Taken at the centre alone, it sits 0.18 mV below. Taken along the whole length, the strap adds nothing.
+Along the VSS strap (0.57 mohm per um with every level, 87 mohm over its 151.5 um) the drop depends on where the level above takes the current. Taken at one end or at both ends, MREF's source sits 0.09 mV above the units' average. Taken at the centre alone, it sits 0.18 mV below. Taken along the whole length, the strap adds nothing.
 
-At the full-scale operating point a unit changes its current by 0.34 to 0.63 % per mV of gate-source voltage and 0.17 to 0.34 % per mV of drain-source voltage over the four corners (one unit at each corner's operating point, kit models). A source rise lowers both, about 1 % per mV together. The output then reads 0.023 % high from the source mesh, under 0.01 % from the drains, and 0.09 % high from the strap with VSS taken at its ends, 0.11 % in all, within the 0.3 % of full scale allowed for both drops together. VSS taken at the strap's centre alone gives -0.16 %. At the highest sheet resistances of the specification and 85 C these figures grow by up to 60 %, to +0.18 % with the ends and -0.26 % with the centre, so you must take VSS from the strap's ends or along its length.
+At the full-scale operating point a unit changes its current by 0.34 to 0.63 % per mV of gate-source voltage and 0.17 to 0.34 % per mV of drain-source voltage over the four corners (one unit at each corner's operating point, kit models). A source rise lowers both, about 1 % per mV together. The output then reads 0.024 % high from the source mesh, under 0.01 % from the drains, and 0.09 % high from the strap with VSS taken at its ends, 0.11 % in all, within the 0.3 % of full scale allowed for both drops together. VSS taken at the strap's centre alone gives -0.16 %. At the highest sheet resistances of the specification and 85 C these figures grow by up to 60 %, to +0.18 % with the ends and -0.26 % with the centre, so you must take VSS from the strap's ends or along its length.
 
-MREF's drain takes the DAC current on its own Metal4 line, which carries the R port, and the amplifier senses R on a second line that carries no current. The force line (80.7 um of 0.7 um Metal4) drops 1.3 mV at 126 uA, which on MREF's drain would cost about 0.3 % of current.
+MREF's drains take the DAC current on their own Metal4 line, which carries the R port, and the amplifier senses R on a second line that carries no current. The sense line taps the force line midway between MREF's two drains. Each drain takes half of the current there, so that point sits at the drains' mean. The force line (80.7 um of 0.7 um Metal4 from the R port to the nearer drain) drops 2.6 mV at 252 uA, which on MREF's drains would cost about 0.6 % of current.
 
 ## Bias reference held still
 
@@ -198,6 +198,10 @@ With VLED at 3.6 V, ss devices at -40 C and VDD dropped to 0 V (disabled bench a
 Magic extracts each finger of the output array as its own device, 890 MOS devices with 288 dummies, where the schematic has one device with m=100 per group. Every transient on the extracted core took about ten times as long. make extract therefore merges devices that share all four terminals (drain and source in either order) and every size into one device with m, with the group's mean junction areas, and drops the dummies, whose terminals all sit on VSS. Every capacitor is kept. The merged netlist has 56 MOS devices and gives the same fs figures at typ as the unmerged one to five digits (0.62135 %). The kit gives m copies one mismatch draw with its sigma divided by the square root of m, as in the schematic, so the mismatch runs see the same spread.
 
 A relative tolerance of 1e-3 in the linearity bench, rather than the project's 1e-4, took 188 s in place of 300 s at typ and moved no DNL or INL figure by more than 0.001 LSB. Once RNGI was held low while disabled (Range edges while disabled), the typ run stopped at the last code-0 turn-off with it ("trouble with node iref" at 52.9 us), so the bench is back at 1e-4.
+
+## Ratio bench stuck at slow_cold
+
+Once hb_ea had its enable presets and larger devices, the ratio bench on the extracted core read -100 % at slow_cold. ngspice found no operating point by gmin or source stepping and fell back to a transient, in which the bench's ideal 252 uA source drove R to 7.6 V while G was still low. With R and INN far above VDD the PMOS input pair was off, XPC passed no tail current at ss and -40 C, and the NMOS pair's gates joined la, lb and ntail, so the amplifier had no gain and G stayed at VSS. A diode from R to VDD in the bench now stands for the DAC's PMOS output, which cannot lift R above VDD. It is reverse-biased at the working point, so the other corners move by under 0.0001 %, and slow_cold reads +0.042 %. A 20 us transient from that operating point holds OUT at 25.211 mA, although signoff still notes the transient fallback.
 
 ## Range edges while disabled
 
