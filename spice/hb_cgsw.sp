@@ -1,6 +1,6 @@
 * Hubeam cascode-gate switch
 
-.subckt hb_cgsw VLED VDD VSS ENI RNGI VCG VCG1 VCG2 SENSE SENSEB VCGF VBNC VBPD SUPPLYOK BIASEN VMID PARK VY
+.subckt hb_cgsw VLED VDD VSS ENI RNGI VCG VCG1 VCG2 SENSE SENSEB VCGF VBNC VBPD SUPPLYOK BIASEN VMID PARK VY X
 
 * hold while disabled or a supply low
 * In the hold, slice-select and clamp stacks the input that switches while the other is off sits at the rail end and is narrow, so its edge couples little into the floating inner node. Equal devices let that node swing 0.15 V past the rail.
@@ -76,6 +76,22 @@ XNS3  SENSE hold  VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XPS4  SENSEB SENSE VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XNS4  SENSEB SENSE VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
+* boost timer, starts at SENSE
+* The boost loop is AC-coupled and remembers X as it is when the loop closes. SENSE can come while
+* the gates still rise, so the loop closes 150 to 200 ns later, once X has settled.
+XPT4  t4s   VBPD  VDD   VDD sg13_lv_pmos w=4u l=4u ng=1 m=1
+XCT4S t4s   VSS   cap_cmim w=5u l=5u m=1
+XST4  t4    SENSEB t4s  VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XKT4  t4s   SENSE VDD   VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XRT4  t4    SENSEB VSS  VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XCT4  t4    VSS   cap_cmim w=18.3u l=18.3u m=1
+XPK1  t4b   t4    VDD   VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
+XNK1  t4b   t4    VSS   VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XPK2  boost t4b   VDD   VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XNK2  boost t4b   VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPK3  boostb boost VDD  VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XNK3  boostb boost VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+
 * slice 2 select
 XPR1  off2  cason VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XPR2  off2  RNGI  VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -128,6 +144,41 @@ XMS   VCGF  VCGF  VCG   VSS sg13_hv_nmos w=50u l=0.6u ng=5 m=1  ; 0.5 uA/um at 2
 * VCGF is held one diode below VMID while disabled, otherwise the followers see all of VLED across gate and drain.
 XFM   VMID  VMID  VCGF  VSS  sg13_hv_nmos w=1u l=2u ng=1 m=1    ; reverse biased while enabled; weak, its current runs on through XMS into the park
 
+* ripple boost amplifier
+* X reaches the amplifier through XCX only, so the boost acts on ripple and leaves the DC level of
+* the gates to the replica. Before the boost timer runs out, the reset switches close the amplifier
+* on itself and precharge its filter node, so the loop closes on the X of that moment.
+XAL   bo    VBPD  VDD   VDD sg13_lv_pmos w=16u l=2u ng=2 m=1    ; 10 uA
+XAN   bo    ba    VSS   VSS sg13_lv_nmos w=32u l=4u ng=4 m=1    ; weak inversion, long for gain at VDS = VGS
+XAS   ba    boostb bo   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XAM   bm    boostb bo   VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XAD   bo    biasenb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; grounds the idle amplifier, which otherwise stalled the DC solution at slow_cold
+XRA1  ba    bm    VSS   rhigh w=0.5u l=1690u b=0 m=1           ; 5 Mohm, DC feedback split by XCM so that its Miller copy stays off the input
+XRA2  bm    bo    VSS   rhigh w=0.5u l=1690u b=0 m=1
+XCM   bm    VSS   cap_cmim w=26u l=26u m=1
+XCX   X     ba    cap_cmim w=36u l=36u m=1                      ; 2 pF against about 1.2 pF on ba with the Miller part of XAN
+XCO   bo    VSS   cap_cmim w=10u l=10u m=1                      ; 0.15 pF, about 45 degrees in the boost loop at typ and slow_cold
+
+* follower gate, boosted
+* gb follows VCGF through XGS until the boost timer runs out and through XRG from then on. XGS's
+* gate swings between 0 V and VCGF by a latch that takes no static current. Pulling that gate up to
+* VLED put VLED's ripple onto gb through XGS's overlap and doubled the LED ripple at 2 MHz.
+XRG   VCGF  gb    VSS   rhigh w=0.5u l=1690u b=0 m=1           ; 5 Mohm, with XCG a 30 kHz high pass
+XCGF  VCGF  VSS   cap_cmim w=26u l=26u m=1                      ; 1 pF absorbs the latch's charge when XGS opens
+XCG   bo    gb    cap_cmim w=26u l=26u m=1                      ; 1 pF, ten times the rest of gb
+XGS   gb    sw    VCGF  VCGF sg13_hv_pmos w=4u l=0.6u ng=1 m=1
+XWU1  sw    swb   VCGF  VCGF sg13_hv_pmos w=0.5u l=1u ng=1 m=1  ; weak, so the pull-downs win
+XWU2  swb   sw    VCGF  VCGF sg13_hv_pmos w=0.5u l=1u ng=1 m=1
+XWC   sw    VMID  swc   VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
+XWE   swc   ENI   swn   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XWS   swn   boostb VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XWD   swb   VMID  swd   VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
+XWR   swd   rstn  VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XPN1  rstn  ENI   VDD   VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XPN2  rstn  boostb VDD  VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XNN1  rstn  ENI   rsn   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XNN2  rsn   boostb VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+
 * slice 1 level shifter
 XLS1  ls1   ls1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=1    ; rail about 1 V below VLED at 5 uA
 XLC1  ls1   VMID  lsc1  VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1  ; gate on VMID bounds VGD and the lv drain
@@ -141,12 +192,17 @@ XLM1  lbn1  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1
 XLU1  ls1   lb1   VLED  VLED sg13_hv_pmos w=0.5u l=4u ng=1 m=1  ; holds the slew source off before CASON; weak, a strong one stalls the DC solution
 
 * slice 1 gate drive
-XPF1  fs1   ls1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=4    ; 20 uA slew current sets the gate rise of the 1000 um cascode
+XPF1  fs1   ls1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=7    ; 35 uA, 15 uA over the follower bias sets the gate rise
 XFC1  fd1   VMID  fs1   VLED sg13_hv_pmos w=14u l=0.6u ng=2 m=1 ; gate on VMID keeps the slew source's VGD under 3 V
 XCF1  fs1   VLED  cap_cmim w=5u l=5u m=1                        ; holds the slew source's drain while its cascode is off
-XMF1  fd1   VCGF  VCG1  VSS sg13_hv_nmos w=16u l=0.6u ng=2 m=1  ; narrower than the level shift, offsets its larger VDS
+* The clamp holds the follower's drain one VSG above its source and takes the slew current the
+* follower does not need, so the drain no longer follows VLED. XRK1 gives the drain a DC path
+* while the slice is off, where it otherwise rested on leakage and stalled the DC solution.
+XKC1  VSS   VCG1  fd1   fd1 sg13_hv_pmos w=10u l=0.6u ng=1 m=1
+XRK1  fd1   VCG1  VSS   rhigh w=0.5u l=1690u b=0 m=1
+XMF1  fd1   gb    VCG1  VSS sg13_hv_nmos w=48u l=0.6u ng=6 m=1  ; wider than the level shift, offsets its smaller VDS
 XBC1  VCG1  cason bn1   VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=1
-XBN1  bn1   VBNC  VSS   VSS sg13_lv_nmos w=4u l=8u ng=1 m=1     ; 10 uA follower bias
+XBN1  bn1   VBNC  VSS   VSS sg13_lv_nmos w=8u l=8u ng=1 m=1     ; 20 uA, puts the gate pole above the boost loop's crossover
 
 * slice 1 park
 * While the bias runs, an off gate is pulled to VY, below PARK at every corner, so that it meets PARK from below once the bias stops.
@@ -174,12 +230,14 @@ XLM2  lbn2  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1
 XLU2  ls2   lb2   VLED  VLED sg13_hv_pmos w=0.5u l=4u ng=1 m=1
 
 * slice 2 gate drive
-XPF2  fs2   ls2   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=4
+XPF2  fs2   ls2   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=7
 XFC2  fd2   VMID  fs2   VLED sg13_hv_pmos w=14u l=0.6u ng=2 m=1
 XCF2  fs2   VLED  cap_cmim w=5u l=5u m=1
-XMF2  fd2   VCGF  VCG2  VSS sg13_hv_nmos w=16u l=0.6u ng=2 m=1
+XKC2  VSS   VCG2  fd2   fd2 sg13_hv_pmos w=10u l=0.6u ng=1 m=1
+XRK2  fd2   VCG2  VSS   rhigh w=0.5u l=1690u b=0 m=1
+XMF2  fd2   gb    VCG2  VSS sg13_hv_nmos w=48u l=0.6u ng=6 m=1
 XBC2  VCG2  on2   bn2   VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=1
-XBN2  bn2   VBNC  VSS   VSS sg13_lv_nmos w=4u l=8u ng=1 m=1
+XBN2  bn2   VBNC  VSS   VSS sg13_lv_nmos w=8u l=8u ng=1 m=1
 
 * slice 2 park
 * While the bias runs, an off gate is pulled to VY, below PARK at every corner, so that it meets PARK from below once the bias stops.

@@ -36,7 +36,7 @@ XDN5 rngi rngb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * blocks under test
 XB vdd vled vss iref eni enb vbp vbpc ibea vy vcg vcgf vbnc vbpd supplyok biasen vmid park hb_bias
-XC vled vdd vss eni rngi vcg vcg1 vcg2 sense senseb vcgf vbnc vbpd supplyok biasen vmid park vy hb_cgsw
+XC vled vdd vss eni rngi vcg vcg1 vcg2 sense senseb vcgf vbnc vbpd supplyok biasen vmid park vy ks1 hb_cgsw
 
 * DAC and EA diodes, each through a 0 V meter, VBPC as the DAC's cascode-bias pair
 Vmbp vdd mbp 0

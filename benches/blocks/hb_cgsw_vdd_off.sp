@@ -34,7 +34,7 @@ XDN5 rngi rngb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * blocks under test
 XB vdd vled vss iref eni enb vbp vbpc ibea vy vcg vcgf vbnc vbpd supplyok biasen vmid park hb_bias
-XC vled vdd vss eni rngi vcg vcg1 vcg2 sense senseb vcgf vbnc vbpd supplyok biasen vmid park vy hb_cgsw
+XC vled vdd vss eni rngi vcg vcg1 vcg2 sense senseb vcgf vbnc vbpd supplyok biasen vmid park vy x hb_cgsw
 
 * DAC and EA diodes, VBPC as the DAC's cascode-bias pair
 XLBP vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u m=5

@@ -8,7 +8,7 @@ Model fit: enable edge of the output
 * have brought it before CASON, so the edge is that of the cascode gates.
 XDRV vdd 0 en rng d5 d4 d3 d2 d1 d0 eni enb rngi rngb dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 zero hb_drv
 XBIAS vdd vled 0 iref eni enb vbp vbpc ibea vy vcg vcgf vbnc vbpd supplyok biasen vmid park hb_bias
-XCGSW vled vdd 0 eni rngi vcg vcg1 vcg2 sense senseb vcgf vbnc vbpd supplyok biasen vmid park vy hb_cgsw
+XCGSW vled vdd 0 eni rngi vcg vcg1 vcg2 sense senseb vcgf vbnc vbpd supplyok biasen vmid park vy x hb_cgsw
 XCORE vdd 0 r out x vcg1 vcg2 vy eni enb rngi rngb sense senseb zero ibea ga g hb_core
 Vg gs 0 {g_level}
 Rg gs g 50

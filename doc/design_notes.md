@@ -254,3 +254,32 @@ The rewritten benches against their predecessors, on the same circuit (commit 75
 | drv_stress, fast_hot | lv_vmax_v, bad_outputs | not run | 1.38504, 0 |
 
 The tolerance that these rows show is 0.0002 % of full scale, 0.002 LSB of DNL and INL (the code-0 current is now a settled operating point, 53 nA, where the old bench read -14 nA 400 ns after code 0), 0.5 ns of edge time and 0.5 % of the enable peak, whose sharpest part the finer step resolves better. The enable bench took 16639 time points after the change, against 21954 before.
+
+## LED current ripple from VLED
+
+With 100 mV peak to peak on VLED and the LED feed at code 63 high range, the LED current rippled 0.017, 0.174 and 0.382 % of 25.2 mA at 100 kHz, 1 and 2 MHz (ripple bench, typ), against the 0.05 % goal. Below about 100 kHz the loop holds R equal to X, so a ripple on X costs nothing. From 1 MHz up the loop has little gain left, and a ripple on X moves the output units' current directly, about 0.1 % per mV of X at 2 MHz. An AC probe of the enabled circuit (`optran` power-up, then AC on VLED with the LED attached) split the X ripple at 2 MHz (typ, per volt of VLED) as follows.
+
+| change in the probe | VCG1 | X | LED current (100 mV at 2 MHz) |
+|---|---|---|---|
+| none | 40 mV | 39 mV | 0.379 % |
+| VCGF held by an ideal 1 uF | 22 mV | 28 mV | 0.268 % |
+| VCG1 and VCG2 held by an ideal 1 uF | 0 | 13 mV | 0.131 % |
+
+The gates' own ripple came from the followers, whose drains sat at VLED (1/57 of it through their output conductance) and whose gates were on VCGF (22 mV/V at 2 MHz through the feed). The gate-drain capacitance of the cascode is only 17 fF and played no part. The 13 mV/V that remains with the gates held is the cascode's own output conductance (gm/gds about 57 at OUT 1.45 V, 1.4 % of OUT reaches X), 2.3 % at slow_cold, so no low gate impedance alone reaches 0.05 % at any corner (0.13, 0.19 and 0.27 % at typ, fast_hot and slow_cold with ideal gates).
+
+hb_cgsw now regulates X at MHz. An lv amplifier senses X through 2 pF and drives the shared follower gate gb through 1 pF, so the cascode gates move against any ripple on X (a regulated cascode, AC-coupled so that the replica still sets the DC level). The loop gain at 2 MHz is 8.8, 6.3 and 10.6 at typ, fast_hot and slow_cold, with 45, 53 and 43 degrees of phase margin (loop broken at the input capacitor). The follower bias doubled to 20 uA to keep the gate pole above the crossover, and a PMOS clamp holds each follower's drain one VSG above its gate node, so the drain no longer follows VLED. The ripple bench now reads 0.020, 0.047, 0.026 and 0.048 % at typ, fast_hot, slow_cold and slow_hot, at 61 uA more supply current at typ (474 against 413 uA): 10 uA in the amplifier, 26 uA in the two followers and 28 uA of slew current that the clamps take.
+
+Failures met on the way, each on the whole circuit:
+
+| attempt | result | cause and fix |
+|---|---|---|
+| amplifier output into a PMOS pull-down on each gate | loop gain 5 at 1 MHz | the pull-down's source is the gate itself, so it shares the signal with the follower and only half reaches the gate; the amplifier drives the follower gate instead |
+| boost loop closed at SENSE | amplifier output at its floor for tens of us, ripple worse | SENSE came while the gates still rose, and an AC-coupled loop settles a step of X with its high-pass time constant times the loop gain; a boost timer now closes the loop 150 to 200 ns after SENSE |
+| follower gate reset by a switch whose gate was pulled up by 2 Mohm from VCGF | VCGF 19 mV low through the whole reset | the pull-up current loaded the replica; a latch without static current drives the switch |
+| the same switch's gate pulled up to VLED | 2 MHz ripple doubled (AC probe, 0.050 against 0.026 %) | VLED reached gb through the switch's overlap; the latch swings between 0 V and VCGF |
+| boost timer of 1 pF | enable bench stopped at slow_cold ("trouble with xled", 1.33 us) | the boost edge came 830 ns after EN, just after the bench's step burst ends; the timer is back to 0.5 pF, so the edge falls inside the burst at every corner run |
+| follower drain clamp straight to VSS | no operating point at slow_cold | the follower drain rested on leakage at -40 C; 5 Mohm from each drain to its gate node gives it a DC path |
+| clamp switched off with CASON instead | 3.32 V gate to drain on the switch at typ | the open clamp let the drain float to VLED; dropped for the 5 Mohm path |
+| slew source at 30 uA with the 20 uA bias | 34 % peak at code 40, typ | the gates rose 40 % slower and SENSE came at 65 % of the rise; the slew source is 35 uA |
+
+The enable figures against the previous commit are rise 74.8 (88.1), fall 120.5 (119.1) and settle 537.7 ns (543.2) at typ. The largest peak is 12.0 % at typ (13.1) but 38.8 % at fast_hot (25.0), at code 1 high range: the follower gate now carries 1.2 pF, which slows VCGF and VCG at EN, and the gate overshoots by 60 mV at SENSE. The deepest dip at typ grew from 41.4 to 50.0 %, at code 1 high range. The disabled current at fast_hot is 4.44 uA (4.38). At the fast_hot_low crossing, hb_cgsw_enable reads a first gate rise of 329 ns (302) and the gate 30 % below VCG at SENSE (19 %), because the follower gate's charge slows VCGF at the first enable; the other crossings were not rerun.
