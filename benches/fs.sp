@@ -27,9 +27,9 @@ Rout outs out 1
 .control
 set num_threads=1
 
-* Each range's operating point comes from a 2 us power-up in steps of at most 10 ns, because
+* Each range's operating point comes from a 2 us power-up in steps of at most 2 ns, because
 * Newton, gmin stepping and source stepping do not find the enabled circuit's.
-optran 0 0 0 10n 2u 0
+optran 0 0 0 2n 2u 0
 op
 let ilo = -i(Vout)
 let glo = v(xdut.g)

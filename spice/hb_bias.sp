@@ -3,8 +3,14 @@
 .subckt hb_bias VDD VLED VSS IREF ENI ENB VBP VBPC IBEA VY VCG VCGF VBNC VBPD SUPPLYOK BIASEN VMID PARK
 
 * reference diode
-XMREF IREF IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 32 um2 unit, 10 uA near 0.53 V, stays on while disabled
+XMREF IREF IREF VSS VSS sg13_lv_nmos w=8u l=16u ng=1 m=1   ; 128 um2 unit against 1/f noise, 10 uA near 0.53 V, stays on while disabled
 XCREF IREF VSS cap_cmim w=45u l=45u m=1                     ; 3 pF against the drain-switch kicks
+
+* kick cancel at enable
+* The switched copies leave triode as their drains rise at ENI and give back a third of their
+* channel charge, which lifted IREF by 70 to 110 mV and took 1 us to recover through the diode.
+* A MOS capacitor of the same cell, its channel turned on by ENB, takes that charge back at every corner.
+XMCAN ENB IREF ENB VSS sg13_lv_nmos w=8.4u l=16u ng=1 m=3   ; a third of the switched copies' area
 
 * park level
 * The cascode gates sit on PARK while the bias is off. The diode is made of cascode fingers, so an off cascode leaks a fixed multiple of the feed at any corner. The feed comes from VLED, so PARK stays put while VDD ramps, and it is set for 0.31 V at fast_hot, where an off cascode sees OUT at 3.6 V.
@@ -12,12 +18,12 @@ XRPK  VLED PARK VSS rhigh w=0.5u l=3230u b=0 m=1            ; about 9 Mohm, 0.48
 XDPK  PARK PARK VSS VSS sg13_hv_nmos w=400u l=0.6u ng=20 m=1 ; cascode fingers
 
 * sinks to the DAC and EA
-XMBP  nbp  IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA into the DAC diode, sets full scale
-XSBP  VBP  ENI  nbp VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 ; minimum L leaks least when off
-XMEA  nea  IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA EA bias
+XMBP  nbp  IREF VSS VSS sg13_lv_nmos w=8u l=16u ng=1 m=4    ; 40 uA into the DAC diode, sets full scale
+XSBP  VBP  ENI  nbp VSS sg13_lv_nmos w=8u l=0.13u ng=1 m=1 ; minimum L leaks least when off
+XMEA  nea  IREF VSS VSS sg13_lv_nmos w=8u l=16u ng=1 m=1    ; 10 uA EA bias
 XSEA  IBEA ENI  nea VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMPC  npc  IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA as hb_dac asks, m counts 10 uA cells
-XSPC  VBPC ENI  npc VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMPC  npc  IREF VSS VSS sg13_lv_nmos w=8u l=16u ng=1 m=2    ; 20 uA as hb_dac asks, m counts 10 uA cells
+XSPC  VBPC ENI  npc VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 
 * park the DAC diodes at VDD
 XUBP  VBP  ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -29,7 +35,7 @@ XPBE  biasenb BIASEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XNBE  biasenb BIASEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * PMOS reference
-XMPB  npb  IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA, same cell as the VLED feed
+XMPB  npb  IREF VSS VSS sg13_lv_nmos w=8u l=16u ng=1 m=1    ; 10 uA, same cell as the VLED feed
 XSPB  VBPD BIASEN npb VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XPB   VBPD VBPD VDD VDD sg13_lv_pmos w=16u l=2u ng=1 m=1   ; 32 um2, VSG near 0.65 V
 XUPB  VBPD BIASEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -56,7 +62,7 @@ XDYD  vyd  biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XDY   VY   biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * VLED reference
-XMRP  nrp  IREF VSS VSS sg13_lv_nmos w=4u l=8u ng=1 m=1    ; 10 uA, tracks the VY current
+XMRP  nrp  IREF VSS VSS sg13_lv_nmos w=8u l=16u ng=1 m=1    ; 10 uA, tracks the VY current
 XSRP  nrs  BIASEN nrp VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XCRP  vpr  VMID nrs VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1  ; gate on VMID bounds VGD and the lv drain, wide for headroom at VLED 2.7 V
 XPR   vpr  vpr  VLED VLED sg13_hv_pmos w=4u l=1u ng=1 m=2

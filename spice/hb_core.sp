@@ -18,7 +18,7 @@ XRD R INN VSS rppd w=0.5u l=92u b=0                             ; about 48 kohm 
 XRP R ENB VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1                ; long enough to leak under 1 nA into R when enabled
 
 * reference device
-XMR R G VSS VSS sg13_lv_nmos w=5.66u l=0.7u ng=2 m=2           ; two output units, a ratio of 50 to each slice
+XMR R G VSS VSS sg13_lv_nmos w=5.66u l=0.7u ng=2 m=2           ; two output units, a ratio of 50 to each slice and half the 1/f noise of one
 
 * slices
 XS1 OUT X G VCG1 ENI ENB VDD VSS hb_slice
