@@ -1,15 +1,15 @@
 * Hubeam bias
 
-.subckt hb_bias VDD VLED VSS IREF ENI ENB VBP VBPC IBEA VY VCG VCGF VBNC VBPD SUPPLYOK BIASEN VMID PARK
+.subckt hb_bias VDD VLED VSS IREF ENI ENB VBP VBPC IBEA VY VCG VCGF VBNC VBPD SUPPLYOK BIASEN VMID PARK RC
 
 * reference diode
-XMREF IREF IREF VSS VSS sg13_lv_nmos w=8u l=16u ng=1 m=1   ; 128 um2 unit against 1/f noise, 10 uA near 0.53 V, stays on while disabled
+XMREF IREF IREF VSS VSS sg13_lv_nmos w=8u l=16u ng=1 m=1   ; 128 um2 against 1/f noise, 10 uA near 0.51 V, stays on while disabled
 XCREF IREF VSS cap_cmim w=45u l=45u m=1                     ; 3 pF against the drain-switch kicks
 
 * kick cancel at enable
-* The switched copies leave triode as their drains rise at ENI and give back a third of their
-* channel charge, which lifted IREF by 70 to 110 mV and took 1 us to recover through the diode.
-* A MOS capacitor of the same cell, its channel turned on by ENB, takes that charge back at every corner.
+* The switched copies leave triode as ENI lifts their drains and give back part of their channel
+* charge, which lifted IREF by 70 to 110 mV for about 1 us. This MOS capacitor of the same cell
+* takes the charge back as ENB turns its channel on, within 2 mV at every corner.
 XMCAN ENB IREF ENB VSS sg13_lv_nmos w=8.4u l=16u ng=1 m=3   ; a third of the switched copies' area
 
 * park level
@@ -42,7 +42,7 @@ XUPB  VBPD BIASEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * NMOS reference for hb_cgsw
 XPBN  VBNC VBPD VDD VDD sg13_lv_pmos w=8u l=2u ng=1 m=1    ; 5 uA
-XNBN  VBNC VBNC VSS VSS sg13_lv_nmos w=2u l=8u ng=1 m=1    ; half the reference cell
+XNBN  VBNC VBNC VSS VSS sg13_lv_nmos w=2u l=8u ng=1 m=1    ; half the reference cell's W/L
 XDBN  VBNC biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * VY reference
@@ -68,10 +68,29 @@ XCRP  vpr  VMID nrs VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1  ; gate on VMID bound
 XPR   vpr  vpr  VLED VLED sg13_hv_pmos w=4u l=1u ng=1 m=2
 
 * VCG replica
-XPCG  VCGF vpr  VLED VLED sg13_hv_pmos w=4u l=1u ng=1 m=5  ; 25 uA through the level-shift diode in hb_cgsw
-XMR   VCG  VCG  vcgs VSS sg13_hv_nmos w=2u l=0.6u ng=1 m=1
-XRR0  vcgs rr1  VSS rppd w=1u l=19.6u b=0 m=1              ; two VY segments at 2.5 times its current
-XRR1  rr1  VSS  VSS rppd w=1u l=19.6u b=0 m=1
+* The replica carries the copy DAC's current, so it runs at the slices' density at every code
+* and the cascodes put X at VY before SENSE. A shunt takes the rest of the feed.
+XPCG  VCGF vpr  VLED VLED sg13_hv_pmos w=4u l=1u ng=1 m=8  ; 40 uA, above the copy's 31.5 uA at code 63
+XMSP  VCGF VCGF VCG  VSS sg13_hv_nmos w=30u l=0.6u ng=3 m=1 ; beside the 50 um level shift in hb_cgsw, 0.5 uA/um at 40 uA
+XMR   VCG  VCG  vcgs VSS sg13_hv_nmos w=2.5u l=0.6u ng=1 m=1 ; code x 0.2 uA/um, the slices' density in either range
+XNRC  RC   RC   VSS  VSS sg13_lv_nmos w=16u l=2u ng=1 m=1  ; copy current in
+XNRS  vcgs RC   VSS  VSS sg13_lv_nmos w=16u l=2u ng=1 m=1  ; 1:1 into the replica, saturated at VY up to 31.5 uA
+XDRS  vcgs biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; a path for the stack from VCGF while the bias is off
+XSH   VCG  vsh  VSS  VSS sg13_hv_nmos w=20u l=0.6u ng=2 m=1 ; 8.5 to 39.5 uA
+XCSH  vsh  VCG  cap_cmim w=18u l=18u m=1                    ; 0.5 pF Miller around the shunt
+
+* replica source held at VY
+* S on the side whose load drives the output sink, so a high S raises vsh.
+XPOT  otail VBPD VDD VDD sg13_lv_pmos w=3.2u l=2u ng=1 m=1 ; 2 uA
+XPOA  oa   VY   otail otail sg13_lv_pmos w=8u l=1u ng=1 m=1 ; weak inversion
+XPOB  ob   vcgs otail otail sg13_lv_pmos w=8u l=1u ng=1 m=1
+XNOA  oa   oa   VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XNOB  ob   ob   VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XNOC  om   oa   VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XPOM  om   om   VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m=1
+XPON  vsh  om   VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m=1
+XNON  vsh  ob   VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XDSH  vsh  biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * VDD detector
 * okm rises once a copy of the PMOS reference can source twice what an IREF copy sinks, so the delays wait until VDD carries the bias.

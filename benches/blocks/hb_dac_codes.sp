@@ -2,9 +2,10 @@ DAC code sweep
 
 * supply and bias sinks
 Vdd vdd 0 {vdd}
-Ibp vbp 0 10u
-Ibc vbpc 0 10u
+Ibp vbp 0 40u
+Ibc vbpc 0 20u
 Vr r 0 0.25
+Vrc rc 0 0.35
 Vdump dump 0 0
 
 * code select, complementary levels through 50 ohm
@@ -27,11 +28,11 @@ Xs2 s2 vdd dp2 dn2 bitdrive
 Xs1 s1 vdd dp1 dn1 bitdrive
 Xs0 s0 vdd dp0 dn0 bitdrive
 
-Xdac vdd vbp vbpc dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 r dump hb_dac
+Xdac vdd vbp vbpc dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 r rc dump hb_dac
 
 .control
 set num_threads=1
-let ideal_lsb = 2e-6
+let ideal_lsb = 4e-6
 let ir_r250 = vector(64)
 let ir_r600 = vector(64)
 let weight = vector(6)

@@ -4,6 +4,7 @@ DAC settling after enable
 Vdd vdd 0 {vdd}
 Vbias vbias 0 {vdd}
 Vr r 0 0.25
+Vrc rc 0 0.35
 Vdump dump 0 0
 
 * enable through 50 ohm, rising at 50 ns
@@ -13,16 +14,16 @@ Ren ens eni 50
 * hb_bias stand-in: switched NMOS sinks and PMOS pull-ups
 Iref vbias nref 10u
 XMN0 nref nref 0 0 sg13_lv_nmos w=4u l=4u
-XMN1 vbp nref s1 0 sg13_lv_nmos w=4u l=4u
-XMS1 s1 eni 0 0 sg13_lv_nmos w=2u l=0.13u
-XMN2 vbpc nref s2 0 sg13_lv_nmos w=4u l=4u
-XMS2 s2 eni 0 0 sg13_lv_nmos w=2u l=0.13u
+XMN1 vbp nref s1 0 sg13_lv_nmos w=4u l=4u m=4
+XMS1 s1 eni 0 0 sg13_lv_nmos w=8u l=0.13u
+XMN2 vbpc nref s2 0 sg13_lv_nmos w=4u l=4u m=2
+XMS2 s2 eni 0 0 sg13_lv_nmos w=4u l=0.13u
 XMP1 vbp eni vbias vbias sg13_lv_pmos w=1u l=0.13u
 XMP2 vbpc eni vbias vbias sg13_lv_pmos w=1u l=0.13u
 
 * code 63
 Vhi hi 0 {vdd}
-Xdac vdd vbp vbpc hi hi hi hi hi hi 0 0 0 0 0 0 r dump hb_dac
+Xdac vdd vbp vbpc hi hi hi hi hi hi 0 0 0 0 0 0 r rc dump hb_dac
 
 .control
 set num_threads=1

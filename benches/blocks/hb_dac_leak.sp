@@ -4,6 +4,7 @@ DAC leakage while disabled
 Vdd vdd 0 {vdd}
 Vlogic vlogic 0 {vdd}
 Vr r 0 0
+Vrc rc 0 0
 Vdump dump 0 0
 
 * hb_bias stand-in, pull-ups held on by ENI low
@@ -27,7 +28,7 @@ Xs2 selr vlogic dp2 dn2 bitdrive
 Xs1 selr vlogic dp1 dn1 bitdrive
 Xs0 selr vlogic dp0 dn0 bitdrive
 
-Xdac vdd vbp vbpc dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 r dump hb_dac
+Xdac vdd vbp vbpc dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 r rc dump hb_dac
 
 .control
 set num_threads=1

@@ -24,10 +24,11 @@ Cenb enb 0 1p
 Crngi rngi 0 1p
 Crngb rngb 0 1p
 Czero zero 0 1p
-Ibp vbp 0 10u
-Ibc vbpc 0 10u
+Ibp vbp 0 40u
+Ibc vbpc 0 20u
 Vr r 0 0.25
-Xdac vdac vbp vbpc dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 r 0 hb_dac
+Vrc rc 0 0.35
+Xdac vdac vbp vbpc dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 r rc 0 hb_dac
 
 * code walk, one code every 20 ns from 40 ns
 * Each three-bit half walks through every ordered pair of its eight states four times. The other

@@ -8,8 +8,8 @@ Xcore vdd 0 r out x vcg1 vcg2 vy eni enb rngi rngb sense senseb zero ibea g g hb
 Vdd vdd 0 {vdd}
 Vled vled 0 {vled}
 
-* 126 uA into R, the code-63 DAC current, through a 0 V meter
-Ir vdd rin 126u
+* 252 uA into R, the code-63 DAC current, through a 0 V meter
+Ir vdd rin 252u
 Rir vdd rin 10meg
 Vmr rin r 0
 

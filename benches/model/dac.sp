@@ -43,8 +43,8 @@ Rn1 dn1s dn1 50
 Rn0 dn0s dn0 50
 
 * blocks under test
-Xbias vdd vled 0 iref eni enb vbp vbpc ibea vy vcg vcgf vbnc vbpd supplyok biasen vmid park hb_bias
-Xdac vdd vbp vbpc dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 r 0 hb_dac
+Xbias vdd vled 0 iref eni enb vbp vbpc ibea vy vcg vcgf vbnc vbpd supplyok biasen vmid park rc hb_bias
+Xdac vdd vbp vbpc dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 r rc 0 hb_dac
 
 * hb_cgsw's side from the bench: BIASEN and VMID high, and the follower level shift from VCGF to VCG
 * ngspice found no operating point of hb_bias, hb_cgsw and hb_dac enabled together, so hb_cgsw stays out.

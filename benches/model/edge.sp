@@ -7,15 +7,18 @@ Model fit: enable edge of the output
 * G is cut off from the amplifier and held at its full-scale level, where the amplifier is meant to
 * have brought it before CASON, so the edge is that of the cascode gates.
 XDRV vdd 0 en rng d5 d4 d3 d2 d1 d0 eni enb rngi rngb dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 zero hb_drv
-XBIAS vdd vled 0 iref eni enb vbp vbpc ibea vy vcg vcgf vbnc vbpd supplyok biasen vmid park hb_bias
+XBIAS vdd vled 0 iref eni enb vbp vbpc ibea vy vcg vcgf vbnc vbpd supplyok biasen vmid park rc hb_bias
+
+* the copy DAC's current at code 63 into RC, on with ENI
+Brc vdd rc i = 31.5u*min(max(v(eni)/{vdd}, 0), 1)
 XCGSW vled vdd 0 eni rngi vcg vcg1 vcg2 sense senseb vcgf vbnc vbpd supplyok biasen vmid park vy x hb_cgsw
 XCORE vdd 0 r out x vcg1 vcg2 vy eni enb rngi rngb sense senseb zero ibea ga g hb_core
 Vg gs 0 {g_level}
 Rg gs g 50
 
 * DAC diodes as loads of the bias
-XLBP vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u m=5
-XLPB lpb vbpc vdd vdd sg13_lv_pmos w=4.5u l=2u
+XLBP vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u m=10
+XLPB lpb vbpc vdd vdd sg13_lv_pmos w=9u l=2u
 XLPC vbpc vbpc lpb vdd sg13_lv_pmos w=6u l=0.8u m=5
 
 * wire loads as in the top level

@@ -283,3 +283,41 @@ Failures met on the way, each on the whole circuit:
 | slew source at 30 uA with the 20 uA bias | 34 % peak at code 40, typ | the gates rose 40 % slower and SENSE came at 65 % of the rise; the slew source is 35 uA |
 
 The enable figures against the previous commit are rise 74.8 (88.1), fall 120.5 (119.1) and settle 537.7 ns (543.2) at typ. The largest peak is 12.0 % at typ (13.1) but 38.8 % at fast_hot (25.0), at code 1 high range: the follower gate now carries 1.2 pF, which slows VCGF and VCG at EN, and the gate overshoots by 60 mV at SENSE. The deepest dip at typ grew from 41.4 to 50.0 %, at code 1 high range. The disabled current at fast_hot is 4.44 uA (4.38). At the fast_hot_low crossing, hb_cgsw_enable reads a first gate rise of 329 ns (302) and the gate 30 % below VCG at SENSE (19 %), because the follower gate's charge slows VCGF at the first enable; the other crossings were not rerun.
+
+## Reference-path noise
+
+The 1/f noise of the LED current from 0.1 to 10 Hz was 75.5 dB below full scale at code 63 and 65.3 dB below the setting at code 1 (noise bench, typ, high range), against goals of 80 and 68 dB. MREF alone held about 77 ppm at full scale, so no sizing of the other devices could reach 80 dB. Three changes were made, each measured with the per-device shares of the noise bench at typ.
+
+| step | change | code 63 | code 1 |
+|---|---|---|---|
+| before | | 75.5 dB | 65.3 dB |
+| 1 | MREF two output units, every DAC unit 4 uA at twice the width (252 uA at code 63, ratio 50 a slice) | 77.6 dB | 69.1 dB |
+| 2 | DAC diode ten units at 40 uA from four IREF copies, VBPC sink 20 uA | 78.5 dB | 69.2 dB |
+| 3 | IREF diode and every IREF copy 8 by 16 um | 79.0 dB | 69.3 dB |
+| 4 | VCG from the DAC current (next notes), X at VY at full scale | 80.1 dB | 68.7 dB |
+
+The last step moved no noise source. It raised X at code 63 with OUT at 0.6 V from 0.19 to 0.22 V, so MREF sits further from triode, and the amplifier's input noise reaches the current about half as strongly while MREF's own share grows. Every corner then reads 79.3 to 80.3 dB at code 63 and 68.6 to 68.8 dB at code 1. At code 63 the amplifier's input pair, sinks and loads hold 23 % of the power at typ and 45 % at fast_hot, so the hot corners reach 80 dB only with larger sinks and loads in hb_ea. The copies are 8 by 16 um rather than 4 by 32 um because the longer devices lift the IREF pin to 0.85 to 0.97 V, where the VDD detector's 0.5 by 4 um copy starves and SUPPLYOK never rises.
+
+## IREF kicked up at enable
+
+With the IREF cells at 8 by 16 um, the enable bench at typ read a 48 % peak and a settling time of 933 ns. IREF rose from 0.51 to 0.59 V at EN and took about 1 us to return. The switched copies sit in triode with their drains at VSS while disabled, and as ENI lifts their drains they keep only about two thirds of their channel charge, which flows onto IREF. The switched area grew about seven times while the node's capacitance grew about three times, so the kick tripled (70 to 110 mV over the corners), and the larger gate load slowed the recovery through the 10 uA diode. The DAC then ran up to twice its current until SENSE, and the CASON and SENSE timers ran 20 % fast.
+
+A larger capacitor on IREF does not help, because the error integrated over the recovery is the injected charge over the diode's gm. A kit capacitor from IREF to ENB cancelled the kick at typ but left -18 to +18 mV over the corners. The fix is a MOS capacitor of the same cell (XMCAN, 8.4 by 16 um, m=3) with its source and drain on ENB, whose channel forms as ENB falls and takes back charge in proportion to the same overdrive. IREF now moves by at most 2 mV from 20 ns after EN at all four corners (first EN pulse of the enable bench, development runs).
+
+## VBPC behind VBP at enable
+
+With the DAC cascodes scaled to 12 um with the 4 uA units, VBP fell below its final level by 150 mV for about 200 ns after EN (enable bench, typ). VBPC, pulled from VDD by its 20 uA sink, had twice the gate area per uA of the VBP side, and while VBPC was still high the diode's cascode blocked the diode, so nothing stopped VBP. The DAC overshot with it, and at code 63 the copy DAC's current passed the 40 uA feed of the VCG replica, which left VCG 100 mV high at SENSE. The cascodes and XMB2 are now 6 um at 4 uA, which restores the old ratio of gate area to current on both nodes. The DAC current at code 63 stays within 0.1 % of its value at R = 0.25 V up to R = 0.65 V at slow_hot (hb_dac with ideal sinks, development run), as it does with 12 um.
+
+## VCG from the DAC's own current
+
+The cascodes put X at VCG1 less VGS of the cascode at the code's current, so with VCG fixed at the full-scale density X sat 150 to 260 mV above VY at codes 1 and 8, and the output units ran at a larger drain voltage than MREF until SENSE. VCG now comes from a replica that carries the code's current. hb_dac holds a copy of the DAC with units of an eighth of the width (0.5 uA, 31.5 uA at code 63) on the same switch lines, whose output RC feeds an lv mirror in hb_bias. The mirror sinks the copy current through a 2.5 um hv replica diode from VCG, which gives the replica the slices' density of code times 0.2 uA/um in either range. A small amplifier (PMOS pair in weak inversion, 2 uA tail, 4 uA in all) holds the replica's source at VY with an hv shunt from VCG to VSS that takes the rest of the 40 uA feed, 8.5 to 39.5 uA. A 0.5 pF capacitor across the shunt compensates the loop, which has 55 to 72 degrees of phase margin at 3.5 to 6.5 MHz at codes 1 and 63 over the four corners (loop broken at the amplifier's input, development runs). The feed grew from 25 to 40 uA, and XMSP in hb_bias (30 um) stands beside the 50 um level shift in hb_cgsw to keep its 0.5 uA/um. The two rppd segments under the old replica are gone. Everything runs while the bias runs, after SENSE too.
+
+Just before SENSE in the enable bench, X now sits 1 to 11 mV above VY at codes 1 and 8 at typ (was 145 to 261 mV) and 14 to 27 mV at fast_hot (was 104 to 314 mV). Where the LED current has risen by then, it is within -0.1 to +2.6 % of its final value (was +7.6 to +11.2 % at code 8, and +22.9 % at code 1 in the high range once MREF was doubled). The peaks and dips that remain come after SENSE. When the amplifier's boost ends, G falls and the current dips by 33 to 43 % at codes 1 and 8 within 20 ns, then overshoots by up to 14 % (code 8) as the loop recovers. At codes 40 and 63 the cascode gates are still 130 to 340 mV below VCG when SENSE comes, so X is 100 to 160 mV below VY and the current 14 to 56 % low at that moment.
+
+## Disabled operating point without the replica resistor
+
+Once the rppd segments under the replica were gone, the enable bench at typ stopped at its first time point with "trouble with xled:dled_ppg-instance d.xled.d1". While disabled, the stack from VCGF through the level shift and the replica ended in the mirror, which is off, so its nodes were set by leakage alone and Newton, gmin and source stepping all failed. A small NMOS (XDRS) now holds the replica's source at VSS while the bias is off, as the resistor did, and the disabled operating point converges at once.
+
+## Power-ups for the operating point
+
+Newton does not find the enabled circuit's operating point, so the fs, noise, stability and linearity benches take it from a power-up (optran). With the larger DAC, the noise bench's power-up in 5 ns steps stopped at typ with "trouble with node iref", and the fs bench stopped at slow_cold and fast_hot in 10 ns steps on the unchanged circuit too. In 2 ns steps every one of them converged, and the noise bench's power-up took 7 s instead of failing after 48 s. The IREF node now carries about 20 pF of gates, which the 10 uA reference charges from zero in about 1 us, and a 2 us power-up left full scale 2 % low at slow_hot and 0.6 % low at typ. The gate current of XMCAN read 43 nA there, which was the node still charging, against 1 nA of true leakage. A 4 us power-up agrees with 5 and 8 us within 0.01 % (fs at slow_hot, development runs), so these benches now power up for 4 us in 2 ns steps. The linearity figures at slow_hot fell from 0.13 to 0.01 LSB with it, because IREF no longer drifted under the code steps.
