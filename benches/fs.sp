@@ -27,10 +27,10 @@ Rout outs out 1
 .control
 set num_threads=1
 
-* Each range's operating point comes from a 4 us power-up in steps of at most 5 ns, because
+* Each range's operating point comes from a 4 us power-up in steps of at most 2 ns, because
 * Newton, gmin stepping and source stepping do not find the enabled circuit's. The IREF node
 * carries about 20 pF of gates and takes 3 us from zero, so 2 us left full scale 2 % low at slow_hot.
-optran 0 0 0 5n 4u 0
+optran 0 0 0 2n 4u 0
 op
 let ilo = -i(Vout)
 let glo = v(xdut.g)

@@ -26,11 +26,11 @@ Rout outs out 1
 set num_threads=1
 
 * Each range starts from its operating point at code 63, found by a 4 us power-up in steps of
-* at most 5 ns, and steps down to code 1 with EN high. The relative tolerance is 1e-3 in this
+* at most 2 ns, and steps down to code 1 with EN high. The relative tolerance is 1e-3 in this
 * bench. It read the same currents as 1e-4 to 0.01 % in a third of the time, and it stopped
 * earlier versions only where a timer switched, which the code steps never make it do.
 option reltol=1e-3
-optran 0 0 0 5n 4u 0
+optran 0 0 0 2n 4u 0
 foreach range 0 1
   alter Vrngs dc=$range
   op

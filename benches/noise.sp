@@ -31,10 +31,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The operating point comes from a 4 us power-up in steps of at most 5 ns, because Newton,
+* The operating point comes from a 4 us power-up in steps of at most 2 ns, because Newton,
 * gmin stepping and source stepping do not find it, and the IREF node takes 3 us from zero.
 * KLU is not used, it breaks .noise.
-optran 0 0 0 5n 4u 0
+optran 0 0 0 2n 4u 0
 
 * full scale, then code 1
 foreach code 63 1

@@ -53,10 +53,10 @@ foreach code 1 63
       alterparam vo=$vout
       reset
 
-      * Find the DC solution by a 4 us power-up from zero, in steps of at most 5 ns. Newton,
+      * Find the DC solution by a 4 us power-up from zero, in steps of at most 2 ns. Newton,
       * gmin stepping and source stepping do not find it, the IREF node takes 3 us from zero,
       * and reset clears this setting.
-      optran 0 0 0 5n 4u 0
+      optran 0 0 0 2n 4u 0
 
       * voltage injection
       alter @Vinj[acmag] = 1
