@@ -12,6 +12,11 @@ Vled vled 0 {vled}
 Ir vdd rin 252u
 Rir vdd rin 10meg
 Vmr rin r 0
+* The DAC is a PMOS source and cannot lift R above VDD. Without this clamp the ideal source
+* has a second solution, R at 7.6 V with the amplifier's output at VSS, which Newton finds at
+* slow_cold.
+Dclamp r vdd clamp
+.model clamp d(is=1e-14)
 
 * cascode gates from an hv replica at the cascodes' density
 Icg vled vcgr 25u
