@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reviewers who had no part in it and worked only from the requirements and the plan. They worked concrete cases through it by hand and reported the faults below, each with the case that shows it. A second review of the plan later added the cases R2-1 to R2-4, and a review of the changes made while building the first circuit (code 0 as a full turn-off, the supply detectors, the park reference on the IREF mirrors' common source, the R hold and the timer-node capacitors) added R3-1 and R3-2. A review of the whole first circuit, from its netlists, a clean-clone CI run and waveforms at slow_cold, added R4-1 to R4-5. The change that followed it (the bias reference held on VSS, the park level from a diode of cascode fingers, the halved cascode and the shorter output unit, the reset CASON timer) was reviewed before it was built, by a reviewer who had no part in it and rebuilt the change from its description, and added R5-1 to R5-5. The design notes describe each change as built. The plan was fixed before the first circuit; the last column names the test or run of this project that now covers each line.
+The architecture was reviewed before any circuit was designed, by reviewers who had no part in it and worked only from the requirements and the plan. They worked concrete cases through it by hand and reported the faults below, each with the case that shows it. A second review of the plan later added the cases R2-1 to R2-4, and a review of the changes made while building the first circuit (code 0 as a full turn-off, the supply detectors, the park reference on the IREF mirrors' common source, the R hold and the timer-node capacitors) added R3-1 and R3-2. A review of the whole first circuit, from its netlists, a clean-clone CI run and waveforms at slow_cold, added R4-1 to R4-5. The change that followed it (the bias reference held on VSS, the park level from a diode of cascode fingers, the halved cascode and the shorter output unit, the reset CASON timer) was reviewed before it was built, by a reviewer who had no part in it and rebuilt the change from its description, and added R5-1 to R5-5. A review of the extracted design at a clean-clone CI run added R6-1 to R6-11, and a review of the plan's new sections on light quality and the enable sequence added P3-1 to P3-5. The change that followed (noise, ripple and a monotonic turn-on) was reviewed before it was built, by a reviewer who had no part in it and worked concrete cases through it on the circuit of that time, and added R7-1 to R7-6. The design notes describe each change as built. The plan was fixed before the first circuit; the last column names the test or run of this project that now covers each line.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,113 @@ The architecture was reviewed before any circuit was designed, by reviewers who 
      - Minor
      - The slew sources are scaled to 20 uA. The enable peak stays open (R4-3).
      - enable bench peak_pct
+   * - R6-1
+     - Code 63 in the high range, typ, OUT 0.6 V: the LED current carries 1/f noise of 1.98 uA/rtHz at 1 Hz, 168 ppm rms from 0.1 to 10 Hz (75.5 dB below the setting), and about 530 ppm at code 1. No bench simulated noise.
+     - Serious
+     - The noise bench measures both codes at every corner, with each device's share. MREF is two output units at twice the DAC current, the DAC's PMOS diode ten units at 40 uA, the IREF cells 8 by 16 um, and the amplifier's input pair, sinks, loads and damping resistor larger (design notes, Reference-path noise and Amplifier share of the LED-current noise).
+     - noise bench (noise_fs and noise_c1, project rows and goals at every corner)
+   * - R6-2
+     - 100 mV peak to peak at 1 MHz on VLED, code 63 high range, typ: the LED current ripples by 0.17 % of its setting, through the cascode gates and X.
+     - Serious
+     - hb_cgsw regulates X at MHz: an AC-coupled amplifier on X drives the followers' shared gate, so the cascode gates move against a ripple on X (design notes, LED current ripple from VLED).
+     - ripple bench at 100 kHz, 1 MHz and 2 MHz (ripple, project row and goal at every corner)
+   * - R6-3
+     - Code 1 high range, fast_hot, enable: the current peaks at +24 % at SENSE with X at 0.54 V while R is held at VY, then dips by 37 % as the sense input steps, and R winds up to 1.07 to 1.28 V while G waits.
+     - Moderate
+     - VCG comes from a replica that carries a copy of the DAC current, so X sits at VY before SENSE at every code, and hb_ea presets its first stage and its output stage's bias at ENA (design notes, VCG from the DAC's own current and Enable overshoot). The peak and the dip that remain come after SENSE.
+     - enable bench peak_pct and dip_pct over codes 1, 8, 40 and 63 in both ranges (enable_peak and enable_dip, listed in signoff/pending where unmet)
+   * - R6-4
+     - CI used 334 minutes of CPU, which a 2-core machine cannot finish within CI's 120 minutes.
+     - Serious
+     - The static benches take their operating points from power-ups (optran), linearity steps the code with EN high, and the transient benches drop their step bursts except at turn-offs (design notes, CI time of the benches). .ci/run prints its CPU time.
+     - .ci/run on a clean clone (its last line)
+   * - R6-5
+     - make sim on a fresh machine stops because nothing installs matplotlib.
+     - Moderate
+     - make sim depends on a target that installs the Python packages that the plots import.
+     - make sim run in an environment without matplotlib; .ci/run calls the same target
+   * - R6-6
+     - doc/crossings.md was made with uncommitted changes, and PARK at ff, 85 C, wcs passives gives 3.312 V gate to drain on an off cascode.
+     - Moderate
+     - PARK's feed is a copy of IREF through an hv mirror from VLED, so no resistor spread reaches it, and the crossings are rerun on a commit of this design.
+     - make crossings; doc/crossings.md names its commit
+   * - R6-7
+     - The hv cascodes at 25.2 mA and OUT 3.3 V inject 117 uA of substrate current with no guard ring, an estimated 2.3 mV more substrate lift at MREF than at the average unit (-0.17 % of ratio).
+     - Serious
+     - Open: a substrate ring with its own VSS return and ties under the OUT bar belong to the layout issue that follows this one.
+     - listed in signoff/pending (layout_substrate_ring)
+   * - R6-8
+     - hb_ea's layout has no end dummies, an asymmetric well edge at the input pair, and sinks and cascodes side by side.
+     - Moderate
+     - Open, with the layout issue that follows.
+     - listed in signoff/pending (layout_ea_matching)
+   * - R6-9
+     - hb_core has no LEF and no pin on its boundary, and the VSS label sits at the strap's centre.
+     - Moderate
+     - Open, with the layout issue that follows.
+     - listed in signoff/pending (layout_pins_lef)
+   * - R6-10
+     - hb_core's density against the kit's deck is below every minimum (Activ 21.1 % against 35 %), with no no-fill marker.
+     - Moderate
+     - Open, with the layout issue that follows.
+     - listed in signoff/pending (layout_density)
+   * - R6-11
+     - The Miller capacitor takes 21 % of the core's area beside the amplifier.
+     - Minor
+     - Open, with the layout issue that follows.
+     - listed in signoff/pending (layout_miller_area)
+   * - P3-1
+     - Noise at full scale: MREF alone holds about 77 ppm, so 85 dB could not close; code 1 is dominated by bit 0's unit and MREF at 2 uA.
+     - Serious
+     - Goals of 80 dB at full scale and 68 dB at code 1, the shares measured per device at both codes before any lever was built, and MREF doubled as the one lever that reaches 80 dB.
+     - noise bench; the share table in the design notes (Reference-path noise)
+   * - P3-2
+     - A DAC diode of five times the area on 10 uA settles VBP 1.1 us after EN, and a ninefold input pair moves R's pole at code 1 from 20 to 3 MHz.
+     - Serious
+     - The DAC diode's current grew with its area (40 uA for ten units), and the input pair grew to 56 by 0.7 um in four fingers only, the rest of the amplifier's area going into sinks and loads.
+     - enable bench (settle at every corner); stability bench (pm_lo, pm_hi)
+   * - P3-3
+     - A first stage held at its working level while disabled drives about 80 uA into the pull-down that holds G.
+     - Moderate
+     - The first stage stays at VDD while disabled, and a pulse of about 23 ns at ENI rising ties it to a replica of the output device.
+     - supply bench (ioff at fast_hot); enable bench
+   * - P3-4
+     - A replica of X on the sense input before SENSE puts it near 0.5 V at code 1, outside the input pair's range at VDD 1.08 V and -40 C.
+     - Moderate
+     - VCG tracks the code, so X equals VY at every code and the sense input stays on VY until SENSE.
+     - enable bench at every corner; make crossings (hb_cgsw_enable)
+   * - P3-5
+     - A copy of the DAC current for the enable would cost 126 to 252 uA against the 650 uA supply row.
+     - Moderate
+     - The copy DAC that sets VCG runs at a sixteenth of the DAC current, and the supply budget in the design notes carries the measured figure and a line for each new branch.
+     - supply bench (iq at typ)
+   * - R7-1
+     - IREF cells of 4 by 32 um as proposed: the longer devices lift the IREF pin to 0.85 to 0.97 V, the VDD detector's copy starves and SUPPLYOK never rises, and XMBP leaves saturation.
+     - Serious
+     - The cells are 8 by 16 um, which give the same area at the old pin voltage.
+     - startup bench; noise bench (the IREF share)
+   * - R7-2
+     - Code 8 at typ with VCG tracking alone: X meets VY before SENSE, but the current still dips by about 40 % within 20 ns of SENSE, when the amplifier's slew boost ends and G falls.
+     - Moderate
+     - Open. The boost's end is the cause, and the attempts so far are in the design notes (Enable overshoot).
+     - enable bench dip_pct; listed in signoff/pending (enable_dip)
+   * - R7-3
+     - The first stage preset alone at ENA: G still starts late, because the output stage's sink and the Miller node start from their disabled levels, so R still winds up.
+     - Moderate
+     - The preset pulse also takes the Miller node to a replica of the output device and the sink's bias to its working level, and holds G until the pulse ends.
+     - enable bench (peak_pct at every corner)
+   * - R7-4
+     - A low impedance on the cascode gates alone, with ideal 1 uF gates: 0.13 % at typ, 0.19 % at fast_hot and 0.27 % at slow_cold at 2 MHz, because the cascode's own output conductance carries OUT's ripple to X.
+     - Serious
+     - X is regulated at MHz by an AC-coupled amplifier that drives the followers' gate (R6-2).
+     - ripple bench
+   * - R7-5
+     - A follower bias raised for the ripple moves VCG1 away from the replica's level by the change in the follower's VGS, so X no longer sits at VY before SENSE.
+     - Moderate
+     - The followers run at the current density of the level shift in hb_bias, so their VGS cancels it.
+     - enable bench (X against VY before SENSE, codes 1 and 8)
+   * - R7-6
+     - Sizing without MREF doubled reaches about 77 dB at code 63, not 80 dB; doubling it costs 126 uA more supply, about 630 uA at typ with the rest of the change.
+     - Serious
+     - MREF is two output units at twice the DAC current, and the supply is held to the 650 uA row by cutting other branches (design notes, Supply budget).
+     - noise bench; supply bench (iq)
