@@ -50,6 +50,7 @@ foreach code 63 1
   let iout = -i(Vout)
   echo "code $code: OUT current $&iout A"
   echo "dc $&iout" > noise_dc_{$code}.txt
+  set setting = "$&iout"
   noise v(sense) Vout dec 20 0.1 10meg 1
   setplot noise1
   let density = onoise_spectrum
@@ -57,6 +58,18 @@ foreach code 63 1
   write noise_{$code}.raw
   echo "written noise_{$code}.txt and noise_{$code}.raw"
   destroy all
+
+  * relative gain from the IREF pin to the LED current at 1 Hz, for the datasheet's reference noise
+  if $code = 63
+    alter @Vout[acmag] = 0
+    alter @Iref[acmag] = 1
+    ac lin 1 1 1
+    let iref_rel_gain = abs(i(Vout))*10e-6/$setting
+    echo "iref_rel_gain = $&iref_rel_gain"
+    alter @Iref[acmag] = 0
+    alter @Vout[acmag] = 1
+    destroy all
+  end
 end
 .endc
 .end
