@@ -10,11 +10,15 @@ XCREF IREF VSS cap_cmim w=45u l=45u m=1                     ; 3 pF against the d
 * The switched copies leave triode as ENI lifts their drains and give back part of their channel
 * charge, which lifted IREF by 70 to 110 mV for about 1 us. This MOS capacitor of the same cell
 * takes the charge back as ENB turns its channel on, within 2 mV at every corner.
-XMCAN ENB IREF ENB VSS sg13_lv_nmos w=8.4u l=16u ng=1 m=3   ; a third of the switched copies' area
+XMCAN ENB IREF ENB VSS sg13_lv_nmos w=7u l=16u ng=1 m=3     ; a third of the switched copies' area
 
 * park level
-* The cascode gates sit on PARK while the bias is off. The diode is made of cascode fingers, so an off cascode leaks a fixed multiple of the feed at any corner. The feed comes from VLED, so PARK stays put while VDD ramps, and it is set for 0.31 V at fast_hot, where an off cascode sees OUT at 3.6 V.
-XRPK  VLED PARK VSS rhigh w=0.5u l=3230u b=0 m=1            ; about 9 Mohm, 0.48 uA at fast_hot
+* The cascode gates sit on PARK while the bias is off. The diode is made of cascode fingers, so an off cascode leaks a fixed multiple of the feed at any corner. The feed is a copy of IREF turned round from VLED, so PARK stays put while VDD ramps and no resistor spread reaches it. It is set for 0.305 V at fast_hot, where an off cascode sees OUT at 3.6 V.
+XKP1  npk1 IREF VSS  VSS sg13_lv_nmos w=0.3u l=46u ng=1 m=1  ; two long narrow copies in series, about 70 nA at fast_hot
+XKP2  npk2 IREF npk1 VSS sg13_lv_nmos w=0.3u l=46u ng=1 m=1
+XCPK  vpk  VMID npk2 VSS sg13_hv_nmos w=5u l=1u ng=1 m=1    ; gate on VMID keeps the lv drains below VDD, wide to leave them 0.25 V when VMID sits at 0.7 V with VDD down
+XPPK  vpk  vpk  VLED VLED sg13_hv_pmos w=1u l=2u ng=1 m=1
+XMPK  PARK vpk  VLED VLED sg13_hv_pmos w=1u l=2u ng=1 m=6   ; 1:6, about 0.43 uA at fast_hot
 XDPK  PARK PARK VSS VSS sg13_hv_nmos w=400u l=0.6u ng=20 m=1 ; cascode fingers
 
 * sinks to the DAC and EA
@@ -22,8 +26,8 @@ XMBP  nbp  IREF VSS VSS sg13_lv_nmos w=8u l=16u ng=1 m=4    ; 40 uA into the DAC
 XSBP  VBP  ENI  nbp VSS sg13_lv_nmos w=8u l=0.13u ng=1 m=1 ; minimum L leaks least when off
 XMEA  nea  IREF VSS VSS sg13_lv_nmos w=8u l=16u ng=1 m=1    ; 10 uA EA bias
 XSEA  IBEA ENI  nea VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMPC  npc  IREF VSS VSS sg13_lv_nmos w=8u l=16u ng=1 m=2    ; 20 uA as hb_dac asks, m counts 10 uA cells
-XSPC  VBPC ENI  npc VSS sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMPC  npc  IREF VSS VSS sg13_lv_nmos w=8u l=16u ng=1 m=1    ; 10 uA as hb_dac asks
+XSPC  VBPC ENI  npc VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 * park the DAC diodes at VDD
 XUBP  VBP  ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -46,13 +50,18 @@ XNBN  VBNC VBNC VSS VSS sg13_lv_nmos w=2u l=8u ng=1 m=1    ; half the reference 
 XDBN  VBNC biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * VY reference
-XPYR  vya  VBPD VDD VDD sg13_lv_pmos w=16u l=2u ng=1 m=1   ; 10 uA
-XNYR  vya  vya  vyr VSS sg13_lv_nmos w=4u l=1u ng=1 m=1    ; level shift at the follower's density
-XRY0  vyr  ry1  VSS rppd w=1u l=19.6u b=0 m=1              ; five 5.1 kohm segments in series
+XPYR  vya  VBPD VDD VDD sg13_lv_pmos w=7.5u l=2u ng=1 m=1  ; 5 uA, where 8 um gave 5.4 uA
+XNYR  vya  vya  vyr VSS sg13_lv_nmos w=2u l=1u ng=1 m=1    ; level shift at the follower's density
+XRY0  vyr  ry1  VSS rppd w=1u l=19.6u b=0 m=1              ; ten 5.1 kohm segments in series
 XRY1  ry1  ry2  VSS rppd w=1u l=19.6u b=0 m=1
 XRY2  ry2  ry3  VSS rppd w=1u l=19.6u b=0 m=1
 XRY3  ry3  ry4  VSS rppd w=1u l=19.6u b=0 m=1
-XRY4  ry4  VSS  VSS rppd w=1u l=19.6u b=0 m=1
+XRY4  ry4  ry5  VSS rppd w=1u l=19.6u b=0 m=1
+XRY5  ry5  ry6  VSS rppd w=1u l=19.6u b=0 m=1
+XRY6  ry6  ry7  VSS rppd w=1u l=19.6u b=0 m=1
+XRY7  ry7  ry8  VSS rppd w=1u l=19.6u b=0 m=1
+XRY8  ry8  ry9  VSS rppd w=1u l=19.6u b=0 m=1
+XRY9  ry9  VSS  VSS rppd w=1u l=19.6u b=0 m=1
 
 * VY flipped follower
 XPYF  vyd  VBPD VDD VDD sg13_lv_pmos w=16u l=2u ng=1 m=2   ; 20 uA, also the largest current VY can source
@@ -62,21 +71,20 @@ XDYD  vyd  biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XDY   VY   biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * VLED reference
-XMRP  nrp  IREF VSS VSS sg13_lv_nmos w=8u l=16u ng=1 m=1    ; 10 uA, tracks the VY current
+XMRP  nrp  IREF VSS VSS sg13_lv_nmos w=4.4u l=16u ng=1 m=1  ; 5 uA for one finger of the VLED mirrors, where 4 um gave 4.6 uA
 XSRP  nrs  BIASEN nrp VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XCRP  vpr  VMID nrs VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1  ; gate on VMID bounds VGD and the lv drain, wide for headroom at VLED 2.7 V
-XPR   vpr  vpr  VLED VLED sg13_hv_pmos w=4u l=1u ng=1 m=2
+XPR   vpr  vpr  VLED VLED sg13_hv_pmos w=4u l=1u ng=1 m=1
 
 * VCG replica
-* The replica carries the copy DAC's current, so it runs at the slices' density at every code
-* and the cascodes put X at VY before SENSE. A shunt takes the rest of the feed.
-XPCG  VCGF vpr  VLED VLED sg13_hv_pmos w=4u l=1u ng=1 m=8  ; 40 uA, above the copy's 31.5 uA at code 63
-XMSP  VCGF VCGF VCG  VSS sg13_hv_nmos w=30u l=0.6u ng=3 m=1 ; beside the 50 um level shift in hb_cgsw, 0.5 uA/um at 40 uA
-XMR   VCG  VCG  vcgs VSS sg13_hv_nmos w=2.5u l=0.6u ng=1 m=1 ; code x 0.2 uA/um, the slices' density in either range
-XNRC  RC   RC   VSS  VSS sg13_lv_nmos w=16u l=2u ng=1 m=1  ; copy current in
-XNRS  vcgs RC   VSS  VSS sg13_lv_nmos w=16u l=2u ng=1 m=1  ; 1:1 into the replica, saturated at VY up to 31.5 uA
+* The replica carries the copy DAC's current, so its density follows the code and the cascodes
+* put X near VY before SENSE. A shunt takes the rest of the feed.
+XPCG  VCGF vpr  VLED VLED sg13_hv_pmos w=4u l=1u ng=1 m=5  ; 25 uA, 0.5 uA/um in the 50 um level shift of hb_cgsw
+XMR   VCG  VCG  vcgs VSS sg13_hv_nmos w=1u l=0.6u ng=1 m=1  ; code x 0.25 uA/um
+XNRC  RC   RC   VSS  VSS sg13_lv_nmos w=8u l=2u ng=1 m=1   ; copy current in
+XNRS  vcgs RC   VSS  VSS sg13_lv_nmos w=8u l=2u ng=1 m=1   ; 1:1 into the replica, saturated at VY up to 16 uA
 XDRS  vcgs biasenb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; a path for the stack from VCGF while the bias is off
-XSH   VCG  vsh  VSS  VSS sg13_hv_nmos w=20u l=0.6u ng=2 m=1 ; 8.5 to 39.5 uA
+XSH   VCG  vsh  VSS  VSS sg13_hv_nmos w=20u l=0.6u ng=2 m=1 ; 9 to 25 uA
 XCSH  vsh  VCG  cap_cmim w=18u l=18u m=1                    ; 0.5 pF Miller around the shunt
 
 * replica source held at VY

@@ -36,7 +36,7 @@ XDN5 rngi rngb vss vss sg13_lv_nmos w=1u l=0.13u
 XB vdd vled vss iref eni enb vbp vbpc ibea vy vcg vcgf vbnc vbpd supplyok biasen vmid park rc hb_bias
 
 * the copy DAC's current at code 63 into RC, on with ENI
-Brc vdd rc i = 31.5u*min(max(v(eni)/{vdd}, 0), 1)
+Brc vdd rc i = 15.75u*min(max(v(eni)/{vdd}, 0), 1)
 XC vled vdd vss eni rngi vcg vcg1 vcg2 sense senseb vcgf vbnc vbpd supplyok biasen vmid park vy ks1 hb_cgsw
 
 * DAC and EA diodes, each through a 0 V meter, VBPC as the DAC's cascode-bias pair
@@ -44,8 +44,8 @@ Vmbp vdd mbp 0
 Vmpc vdd mpc 0
 Vmea vdd mea 0
 XLBP vbp vbp mbp mbp sg13_lv_pmos w=4u l=2u m=10
-XLPB mpb vbpc mpc mpc sg13_lv_pmos w=9u l=2u
-XLPC vbpc vbpc mpb mpc sg13_lv_pmos w=6u l=0.8u m=5
+XLPB mpb vbpc mpc mpc sg13_lv_pmos w=4.5u l=2u
+XLPC vbpc vbpc mpb mpc sg13_lv_pmos w=2.25u l=0.6u m=5
 XLEA ibea ibea mea mea sg13_lv_pmos w=10u l=1u
 
 * EA sense input on VY: switch, 0.3 pF and 10 kohm to R

@@ -3,7 +3,7 @@ DAC code sweep
 * supply and bias sinks
 Vdd vdd 0 {vdd}
 Ibp vbp 0 40u
-Ibc vbpc 0 20u
+Ibc vbpc 0 10u
 Vr r 0 0.25
 Vrc rc 0 0.35
 Vdump dump 0 0

@@ -10,7 +10,7 @@ XDRV vdd 0 en rng d5 d4 d3 d2 d1 d0 eni enb rngi rngb dp5 dp4 dp3 dp2 dp1 dp0 dn
 XBIAS vdd vled 0 iref eni enb vbp vbpc ibea vy vcg vcgf vbnc vbpd supplyok biasen vmid park rc hb_bias
 
 * the copy DAC's current at code 63 into RC, on with ENI
-Brc vdd rc i = 31.5u*min(max(v(eni)/{vdd}, 0), 1)
+Brc vdd rc i = 15.75u*min(max(v(eni)/{vdd}, 0), 1)
 XCGSW vled vdd 0 eni rngi vcg vcg1 vcg2 sense senseb vcgf vbnc vbpd supplyok biasen vmid park vy x hb_cgsw
 XCORE vdd 0 r out x vcg1 vcg2 vy eni enb rngi rngb sense senseb zero ibea ga g hb_core
 Vg gs 0 {g_level}
@@ -18,8 +18,8 @@ Rg gs g 50
 
 * DAC diodes as loads of the bias
 XLBP vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u m=10
-XLPB lpb vbpc vdd vdd sg13_lv_pmos w=9u l=2u
-XLPC vbpc vbpc lpb vdd sg13_lv_pmos w=6u l=0.8u m=5
+XLPB lpb vbpc vdd vdd sg13_lv_pmos w=4.5u l=2u
+XLPC vbpc vbpc lpb vdd sg13_lv_pmos w=2.25u l=0.6u m=5
 
 * wire loads as in the top level
 CWR r 0 30f
