@@ -180,10 +180,10 @@ XNN1  rstn  ENI   rsn   VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XNN2  rsn   boostb VSS  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * slice 1 level shifter
-XLS1  ls1   ls1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=1    ; rail about 1 V below VLED at 5 uA
+XLS1  ls1   ls1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=1    ; rail about 0.8 V below VLED at 2.5 uA
 XLC1  ls1   VMID  lsc1  VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1  ; gate on VMID bounds VGD and the lv drain
 XLE1  lsc1  cason lsn1  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XLN1  lsn1  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1     ; 5 uA
+XLN1  lsn1  VBNC  VSS   VSS sg13_lv_nmos w=1u l=8u ng=1 m=1     ; 2.5 uA, half the VBNC cell
 XLB1  lb1   lb1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=1
 XRB1  VLED  lb1   VSS   rhigh w=0.5u l=676u b=0 m=1          ; 2 Mohm pins lb1 to VLED while both branches are off, so the DC solution never rests on leakage
 XLD1  lb1   VMID  lbc1  VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1
@@ -191,8 +191,22 @@ XLF1  lbc1  casonb lbn1  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XLM1  lbn1  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1
 XLU1  ls1   lb1   VLED  VLED sg13_hv_pmos w=0.5u l=4u ng=1 m=1  ; holds the slew source off before CASON; weak, a strong one stalls the DC solution
 
+* slice 1 rise boost
+* A second sink joins the level shifter from CASON until SENSE, so the slew source runs at twice
+* its standing current only while the gate rises.
+XLR1  lsn1  SENSEB lsr1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1  ; minimum switch
+XLQ1  lsr1  VBNC  VSS   VSS sg13_lv_nmos w=1u l=8u ng=1 m=1     ; 2.5 uA
+XCR1  lsr1  VSS   cap_cmim w=5u l=5u m=1                        ; holds the node while the switch is open, so Newton cannot swing it
+
+* slice 1 hold while disabled
+* With the bias off, ls1, fs1 and lsn1 had no DC path but leakage. These paths carry nothing
+* while disabled. fs1 goes to VMID, which keeps the slew source's gate-drain voltage at VLED - VMID.
+XRL1  VLED  ls1   VSS   rhigh w=0.5u l=3380u b=0 m=1         ; 10 Mohm, takes 3 % of the level shifter's current
+XRS1  fs1   VMID  VSS   rhigh w=0.5u l=3380u b=0 m=1         ; 10 Mohm, takes 0.4 % of the slew current
+XLK1  lsn1  biasenb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ; minimum, holds a node only
+
 * slice 1 gate drive
-XPF1  fs1   ls1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=7    ; 35 uA, 15 uA over the follower bias sets the gate rise
+XPF1  fs1   ls1   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=9    ; 22.5 uA, 7.5 uA over the follower bias, 45 uA while the gate rises
 XFC1  fd1   VMID  fs1   VLED sg13_hv_pmos w=14u l=0.6u ng=2 m=1 ; gate on VMID keeps the slew source's VGD under 3 V
 XCF1  fs1   VLED  cap_cmim w=5u l=5u m=1                        ; holds the slew source's drain while its cascode is off
 * The clamp holds the follower's drain one VSG above its source and takes the slew current the
@@ -200,9 +214,9 @@ XCF1  fs1   VLED  cap_cmim w=5u l=5u m=1                        ; holds the slew
 * while the slice is off, where it otherwise rested on leakage and stalled the DC solution.
 XKC1  VSS   VCG1  fd1   fd1 sg13_hv_pmos w=10u l=0.6u ng=1 m=1
 XRK1  fd1   VCG1  VSS   rhigh w=0.5u l=1690u b=0 m=1
-XMF1  fd1   gb    VCG1  VSS sg13_hv_nmos w=48u l=0.6u ng=6 m=1  ; wider than the level shift, offsets its smaller VDS
+XMF1  fd1   gb    VCG1  VSS sg13_hv_nmos w=36u l=0.6u ng=4 m=1  ; 0.42 uA/um, below the level shift's density to offset its smaller VDS; hb_bias sets VCGF for this density
 XBC1  VCG1  cason bn1   VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=1
-XBN1  bn1   VBNC  VSS   VSS sg13_lv_nmos w=8u l=8u ng=1 m=1     ; 20 uA, puts the gate pole above the boost loop's crossover
+XBN1  bn1   VBNC  VSS   VSS sg13_lv_nmos w=6u l=8u ng=1 m=1     ; 15 uA, keeps the gate pole above the boost loop's crossover
 
 * slice 1 park
 * While the bias runs, an off gate is pulled to VY, below PARK at every corner, so that it meets PARK from below once the bias stops.
@@ -221,7 +235,7 @@ XHN12 hn1   hn1   VSS   VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1
 XLS2  ls2   ls2   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=1
 XLC2  ls2   VMID  lsc2  VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1
 XLE2  lsc2  on2   lsn2  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XLN2  lsn2  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1
+XLN2  lsn2  VBNC  VSS   VSS sg13_lv_nmos w=1u l=8u ng=1 m=1
 XLB2  lb2   lb2   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=1
 XRB2  VLED  lb2   VSS   rhigh w=0.5u l=676u b=0 m=1
 XLD2  lb2   VMID  lbc2  VSS sg13_hv_nmos w=40u l=0.6u ng=4 m=1
@@ -229,15 +243,25 @@ XLF2  lbc2  off2  lbn2  VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XLM2  lbn2  VBNC  VSS   VSS sg13_lv_nmos w=2u l=8u ng=1 m=1
 XLU2  ls2   lb2   VLED  VLED sg13_hv_pmos w=0.5u l=4u ng=1 m=1
 
+* slice 2 rise boost
+XLR2  lsn2  SENSEB lsr2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XLQ2  lsr2  VBNC  VSS   VSS sg13_lv_nmos w=1u l=8u ng=1 m=1
+XCR2  lsr2  VSS   cap_cmim w=5u l=5u m=1
+
+* slice 2 hold while disabled
+XRL2  VLED  ls2   VSS   rhigh w=0.5u l=3380u b=0 m=1
+XRS2  fs2   VMID  VSS   rhigh w=0.5u l=3380u b=0 m=1
+XLK2  lsn2  biasenb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+
 * slice 2 gate drive
-XPF2  fs2   ls2   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=7
+XPF2  fs2   ls2   VLED  VLED sg13_hv_pmos w=2u l=1u ng=1 m=9
 XFC2  fd2   VMID  fs2   VLED sg13_hv_pmos w=14u l=0.6u ng=2 m=1
 XCF2  fs2   VLED  cap_cmim w=5u l=5u m=1
 XKC2  VSS   VCG2  fd2   fd2 sg13_hv_pmos w=10u l=0.6u ng=1 m=1
 XRK2  fd2   VCG2  VSS   rhigh w=0.5u l=1690u b=0 m=1
-XMF2  fd2   gb    VCG2  VSS sg13_hv_nmos w=48u l=0.6u ng=6 m=1
+XMF2  fd2   gb    VCG2  VSS sg13_hv_nmos w=36u l=0.6u ng=4 m=1
 XBC2  VCG2  on2   bn2   VSS sg13_hv_nmos w=10u l=0.6u ng=1 m=1
-XBN2  bn2   VBNC  VSS   VSS sg13_lv_nmos w=8u l=8u ng=1 m=1
+XBN2  bn2   VBNC  VSS   VSS sg13_lv_nmos w=6u l=8u ng=1 m=1
 
 * slice 2 park
 * While the bias runs, an off gate is pulled to VY, below PARK at every corner, so that it meets PARK from below once the bias stops.
@@ -251,4 +275,8 @@ XHP25 hp25  hp25  hp24  hp24 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
 XHP26 VCG2  VCG2  hp25  hp25 sg13_hv_pmos w=0.5u l=8u ng=1 m=1
 XHN21 VCG2  VCG2  hn2   VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1
 XHN22 hn2   hn2   VSS   VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1
+
+* starting point for the DC solution
+* vmh hangs on nA diodes. From 0 V, Newton found no disabled solution at slow_cold with code 0.
+.nodeset v(vmh)=0.7
 .ends
