@@ -11,7 +11,9 @@ XNB3 pb2 nb1 VSS VSS sg13_lv_nmos w=4u l=2u ng=1           ; 5 uA for the p casc
 XPB3 pb2 pb2 VDD VDD sg13_lv_pmos w=1u l=4u ng=1           ; W/L 0.25 for the p cascode gate
 
 * input pair, n-well at the common source
-XPT  tail IBEA VDD VDD sg13_lv_pmos w=10u l=1u ng=1        ; 10 uA tail
+* XPT is 8 by 1.15 um because at 7 by 1 um the enable bench found no operating point
+* while disabled at slow_cold.
+XPT  tail IBEA VDD VDD sg13_lv_pmos w=8u l=1.15u ng=1      ; 7 uA tail, since the pair's gm sets the code-1 crossover
 XP1  fa INN tail tail sg13_lv_pmos w=56u l=0.7u ng=4       ; weak inversion for VDD 1.08 V, 39 um2 for 1/f noise
 XP2  fb INP tail tail sg13_lv_pmos w=56u l=0.7u ng=4
 
@@ -37,6 +39,9 @@ XPO  G o1 VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8           ; weak inversion at 8
 XNO  G nb1 VSS VSS sg13_lv_nmos w=8u l=2u ng=1 m=8         ; 80 uA sink, saturated down to G 0.1 V
 
 * Miller compensation
+* Keep XCC and XRZ as they are. At slow_cold the first pole already sits near 100 Hz, the lowest
+* frequency of the stability bench, and 12 pF moved it below that. A larger XRZ lifts the code-1
+* margin but lets the boost's end pull G down further at enable.
 XCC  cm G cap_cmim w=73u l=73u                             ; 8 pF sets the full-scale crossover near 6 MHz
 XRZ  o1 cm VSS rppd w=0.5u l=4u b=0                        ; about 2 kohm, near 1/gm of the output stage
 
