@@ -321,3 +321,35 @@ Once the rppd segments under the replica were gone, the enable bench at typ stop
 ## Power-ups for the operating point
 
 Newton does not find the enabled circuit's operating point, so the fs, noise, stability and linearity benches take it from a power-up (optran). With the larger DAC, the noise bench's power-up in 5 ns steps stopped at typ with "trouble with node iref", and the fs bench stopped at slow_cold and fast_hot in 10 ns steps on the unchanged circuit too. In 2 ns steps every one of them converged, and the noise bench's power-up took 7 s instead of failing after 48 s. The IREF node now carries about 20 pF of gates, which the 10 uA reference charges from zero in about 1 us, and a 2 us power-up left full scale 2 % low at slow_hot and 0.6 % low at typ. The gate current of XMCAN read 43 nA there, which was the node still charging, against 1 nA of true leakage. A 4 us power-up agrees with 5 and 8 us within 0.01 % (fs at slow_hot, development runs), so these benches now power up for 4 us in 2 ns steps. Steps of 5 ns read full scale at the four corners as 2 ns steps do in three quarters of the time, but the CI run on commit 610a20a lost 3 of the 30 mismatch samples of fs and 5 of linearity at typ, each stopping at IREF. Samples 6, 22 and 24 of fs finish in 2 ns steps (and in 4 ns steps), so every power-up stays at 2 ns. The linearity figures at slow_hot fell from 0.13 to 0.01 LSB with it, because IREF no longer drifted under the code steps.
+
+## Supply cut in hb_bias and hb_dac
+
+With MREF doubled, the VCG replica and the ripple boost, the supply bench read 696.9 uA at typ against the 650 uA row. hb_bias and hb_dac now take 56.5 uA less (640.4 uA, supply bench at typ on the extracted core, before hb_cgsw's own cut). The copy DAC runs at a sixteenth of each unit, 15.75 uA at code 63, with the replica diode XMR narrowed to keep the slices' density. The VCG feed is 25 uA, and the extra level shift XMSP is gone, because at 25 uA the 50 um level shift in hb_cgsw is back at its 0.5 uA/um. The VBPC sink is 10 uA. PARK is fed from a copy of IREF through an hv mirror from VLED in place of the rhigh resistor, so the resistor's spread no longer reaches it: PARK reads 0.3045 V at fast_hot with bcs and with wcs passives (0.2894 V with wcs before), so an off cascode sees 3.2955 V gate to drain with OUT at 3.6 V (schematic block benches). The 1:6 mirror is built from 1 by 2 um hv PMOS, and no mismatch sample was run on it, so PARK's margin of 4.5 mV is nominal.
+
+Five failures came on the way:
+
+| attempt | result | cause and fix |
+|---|---|---|
+| the VLED detector halved | with VDD last at typ the LED current never settled (24.06 mA at 4.2 us) | SUPPLYOK rose with VDD at 0.84 V, because the VDD detector already reads good from about 0.6 V and only the VLED detector's delay held SUPPLYOK back; the boost loop then latched a wrong X. The detector keeps its size and the VY reference gives the 5 uA instead. The VDD detector's low trip point stays a hazard during a slow VDD ramp |
+| a 20 uA VCG feed | VCG1 12 to 13 mV below VCG | the level shift in hb_cgsw ran at 0.4 uA/um against the followers' 0.42 uA/um; the feed stays at 25 uA |
+| XMRP as two IREF cells in series | IREF kicked by +11 mV at enable, peak 15.5 %, settle 653 ns | one 4.4 um cell gives the 5 uA, and XMCAN is trimmed from 8.4 to 7 um, so the kick stays within 1.3 mV at typ and fast_hot |
+| the VBPC sink at 10 uA with 6 by 0.8 um DAC cascodes | VBP dipped 125 to 200 mV at enable, VCG 8 to 13 % high at SENSE at code 63 | the cascodes in the units, XMRC and XMB2 are 0.6 um long at the same W/L, which halves their gate load; 0.4 um removed the dip but moved full scale by 0.15 % at the outer corners |
+| the copy DAC's 0.25 um sources at L 2 um | 20.3 uA in place of 15.75 uA at code 63 (22.4 uA at fast_hot), 2.6 uA left for the shunt | narrow-width effect; the sources are 2.6 um long (16.1 uA at typ) and XMR 1 um |
+
+## Follower and slew currents in hb_cgsw
+
+The ripple boost had doubled the followers to 20 uA and the slew sources to 35 uA, most of which ended in the followers' drain clamps once the gates were up. The followers now run at 15 uA in 36 um, the same 0.42 uA/um as before, so that VCG1 still lands on the replica's level, and the slew sources stand at 22.5 uA. A second sink joins each level shifter from CASON until SENSE, so the slew current doubles only while the gate rises. The level shifters run at 2.5 uA. hb_cgsw takes 34 uA less at typ (supply bench on the extracted core, 697.0 to 663.0 uA before the cut in hb_bias and hb_dac). Followers at 20 uA with the 22.5 uA slew source left 2.5 uA of margin, and the cascode gates never came up at slow_cold (sequence bench, 10 bad steps), so the follower current had to fall with the slew current.
+
+## Disabled operating point at slow_cold
+
+The sequence bench starts at code 0 with EN low, and at slow_cold its operating point failed ("Transient op failed"). With the bias off, ls1, fs1 and lsn1 in hb_cgsw rested on leakage alone, and vmh hung on nA diodes at -40 C. Each slice now has 10 Mohm from VLED to its level-shifter rail, 10 Mohm from its slew source's drain to VMID and a minimum switch that holds lsn while the bias is off, and a nodeset puts vmh at 0.7 V. Neither the hold paths nor the nodeset converged alone; together they do, and the sequence bench passes at slow_cold and typ. The new paths draw 0.2 uA a slice while it is on.
+
+## Tail of the ripple boost
+
+The boost loop is AC-coupled, so it forgets an error of gb only with its high-pass time constant. After an enable or a power-up the cascode gates move for several microseconds: at fast_hot VCG1 is 45 mV off at the end of the 4 us power-up and the LED current 0.07 % low, and in the enable bench 2 us after EN the current is within 0.014 % at fast_hot and 0.001 % at slow_hot (transients of hb_cgsw's development, code 63 high range, final value at 12 to 16 us). Closing the loop 270 to 360 ns after SENSE in place of 150 to 200 ns put the current within 0.009 % 2 us after EN at every corner, but moved the stability bench's pm_lo at fast_hot from 50.18 to 49.96 degrees, because that bench reads its loop at the end of a 4 us power-up and the boost loop's state at that moment. Closing it 0.65 us after SENSE left gb within 1 mV, but the ripple bench at slow_hot and the sequence bench at slow_cold then stopped at the LED model about 1.1 us after EN, where the benches' small-step window ends. 1 Mohm for XRG barely shortened the tail. The boost timer therefore stays as it was, and the tail remains: the linearity bench at fast_hot reads INL 0.087 to 0.090 LSB, part of it from this drift under the code steps, against 1 LSB.
+
+## Phase margin at code 1 with MREF doubled
+
+Doubling MREF halved the pole at R at code 1, where MREF carries 4 uA in twice the gate area, and the drawn parasitics (93 fF on R, 56 fF on o1) added more lag, so the stability bench read 46.35 degrees at typ in the high range on the extracted core (55.5 on the schematic), against 50. The amplifier's tail is now 7 uA in place of 10 uA (XPT 8 by 1.15 um), which lowers the input pair's gm and the code-1 crossover from 6.7 to 5.8 MHz at typ without moving the amplifier's first pole. The worst case over the four corners is now 54.0 degrees (code 1, OUT 3.3 V), and code 63 reads 68.6 to 86.6 degrees. The Miller capacitor cannot grow: at slow_cold the loop's phase at 100 Hz is already -44 degrees, and 12 pF made it -55, which the stability script rejects as a loop gain of the wrong sign. A larger XRZ gave up to 63 degrees at typ but at most 52.8 at slow_cold and deepened the code-1 dip. A capacitor across XRD, smaller loads and a smaller mirror of the NMOS pair gave the same margin or less. The smaller tail costs noise at fast_hot (noise_fs 80.74 to 80.38 dB; a 6 uA tail read 80.15 dB), and the enable peak there rose from 11.7 to 14.1 % (code 40, low range), while typ and slow_cold improved (13.2 to 9.9 % and 16.4 to 12.2 %).
+
+With XPT at 7 by 1 um, the enable bench at slow_cold found no disabled operating point (gmin stepping, source stepping and the transient start all failed, with no node named), and a 10 by 1.4 um tail failed the same way, while 8 by 1.15 um and 14 by 2 um converge. The disabled operating point there is reached by gmin stepping, so it depends on small differences in the netlist.
