@@ -34,6 +34,11 @@ Vtick tick 0 pulse(0 1 0.1u 2.5n 2.5n 2.5n 10n 100)
 
 .control
 set num_threads=1
+
+* Take the first operating point from a 4 us power-up in steps of at most 2 ns. At slow_cold
+* Newton, gmin stepping and source stepping all fail on the disabled circuit.
+optran 0 0 0 2n 4u 0
+
 run
 let iout = -i(Vout)
 meas tran iref find iout at=2u > /dev/null

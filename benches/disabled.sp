@@ -28,6 +28,11 @@ Rout outs out 1
 
 .control
 set num_threads=1
+
+* Take the first operating point from a 4 us power-up in steps of at most 2 ns. At slow_cold
+* Newton, gmin stepping and source stepping all fail on the disabled circuit.
+optran 0 0 0 2n 4u 0
+
 run
 write disabled.raw
 let ioff = abs(i(Vdd)) + abs(i(Vled)) + abs(i(Vout))

@@ -20,6 +20,11 @@ Xled bat out led_ppg
 
 .control
 set num_threads=1
+
+* Take the first operating point from a 4 us power-up in steps of at most 2 ns. At slow_cold
+* Newton, gmin stepping and source stepping all fail on the disabled circuit.
+optran 0 0 0 2n 4u 0
+
 run
 write enable.raw
 let iled = i(v.xled.vlight)

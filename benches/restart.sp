@@ -30,6 +30,11 @@ Vzero zero 0 pwl(0 0 2.5u 0 2.501u 1 2.52u 1 2.521u 0 5u 0 5.001u 1 5.08u 1 5.08
 
 .control
 set num_threads=1
+
+* Take the first operating point from a 4 us power-up in steps of at most 2 ns. At slow_cold
+* Newton, gmin stepping and source stepping all fail on the disabled circuit.
+optran 0 0 0 2n 4u 0
+
 run
 let iled = i(v.xled.vlight)
 let zero = v(zero)

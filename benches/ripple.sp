@@ -35,6 +35,10 @@ Vtick tick 0 pulse(0 1 0.1u 2.5n 2.5n 2.5n 10n 100)
 set num_threads=1
 let worst = 0
 
+* Take the first operating point from a 4 us power-up in steps of at most 2 ns. At slow_cold
+* Newton, gmin stepping and source stepping all fail on the disabled circuit.
+optran 0 0 0 2n 4u 0
+
 * 100 kHz, then 1 and 2 MHz
 * Each frequency gets two periods or 2 us, whichever is longer, to settle, then five periods
 * are read. The step is held to a 50th of the shortest period: with 100 ns at 2 MHz, ngspice's

@@ -27,6 +27,11 @@ Vens ens 0 pwl(0 0 0.2u 0 0.201u {vdd} 3.0u {vdd} 3.001u 0 3.6u 0 3.601u {vdd} 6
 
 .control
 set num_threads=1
+
+* Take the first operating point from a 4 us power-up in steps of at most 2 ns. At slow_cold
+* Newton, gmin stepping and source stepping all fail on the disabled circuit.
+optran 0 0 0 2n 4u 0
+
 run
 let isup = -i(Vdd) - i(Vled)
 meas tran iq_lo avg isup from=2.6u to=3.0u > /dev/null

@@ -4,36 +4,36 @@
 
 module hubeam #(
   // DAC bit currents into R
-  parameter real I_BIT0 = 2.01132e-6,     // A
-  parameter real I_BIT1 = 4.02264e-6,     // A
-  parameter real I_BIT2 = 8.04529e-6,     // A
-  parameter real I_BIT3 = 16.0906e-6,     // A
-  parameter real I_BIT4 = 32.1812e-6,     // A
-  parameter real I_BIT5 = 64.3623e-6,     // A
+  parameter real I_BIT0 = 4.03493e-6,     // A
+  parameter real I_BIT1 = 8.06986e-6,     // A
+  parameter real I_BIT2 = 16.1397e-6,     // A
+  parameter real I_BIT3 = 32.2794e-6,     // A
+  parameter real I_BIT4 = 64.5588e-6,     // A
+  parameter real I_BIT5 = 129.118e-6,     // A
 
   // mirror ratio at V_REF, slice 1 alone and both slices
-  parameter real RATIO_LO = 100.050,
-  parameter real RATIO_HI = 200.098,
+  parameter real RATIO_LO = 50.013,
+  parameter real RATIO_HI = 100.024,
 
   // current against cathode voltage
   parameter real V_REF = 0.6,             // cathode voltage of the ratios, V
-  parameter real SLOPE = -1.865e-4,       // relative change per volt above the knee, 1/V
+  parameter real SLOPE = -1.452e-4,       // relative change per volt above the knee, 1/V
   parameter real V_TOP = 3.3,             // top of the cathode range, V
-  parameter real RISE_TOP = 6.373e-3,     // relative rise at V_TOP
-  parameter real V_RISE = 0.2951,         // voltage scale of that rise, V
+  parameter real RISE_TOP = 6.354e-3,     // relative rise at V_TOP
+  parameter real V_RISE = 0.2934,         // voltage scale of that rise, V
   parameter real R_SLICE = 10.77,         // drop-out resistance of one slice, ohm
   parameter real KNEE_ORDER = 8.5,        // sharpness of the drop-out knee
 
   // enable edges
-  parameter real T_ON = 303.9,            // EN high to the start of the rise, ns
-  parameter real TAU_RISE = 36.63,        // rise time constant, ns
-  parameter real TAIL = 0.0,              // share of the settling tail
-  parameter real TAU_TAIL = 36.63,        // tail time constant, ns
-  parameter real T_OFF = 1.60,            // EN low to the start of the fall, ns
-  parameter real TAU_FALL = 0.319,        // fall time constant, ns
+  parameter real T_ON = 330.2,            // EN high to the start of the rise, ns
+  parameter real TAU_RISE = 13.61,        // rise time constant, ns
+  parameter real TAIL = 0.01689,          // share of the settling tail
+  parameter real TAU_TAIL = 189.1,        // tail time constant, ns
+  parameter real T_OFF = 1.582,            // EN low to the start of the fall, ns
+  parameter real TAU_FALL = 1.536,        // fall time constant, ns
 
   // disabled output
-  parameter real I_OFF = 163.3e-9         // OUT current with EN low, A
+  parameter real I_OFF = 166.4e-9         // OUT current with EN low, A
 ) (
   input  logic       en,
   input  logic       rng,

@@ -353,3 +353,22 @@ The boost loop is AC-coupled, so it forgets an error of gb only with its high-pa
 Doubling MREF halved the pole at R at code 1, where MREF carries 4 uA in twice the gate area, and the drawn parasitics (93 fF on R, 56 fF on o1) added more lag, so the stability bench read 46.35 degrees at typ in the high range on the extracted core (55.5 on the schematic), against 50. The amplifier's tail is now 7 uA in place of 10 uA (XPT 8 by 1.15 um), which lowers the input pair's gm and the code-1 crossover from 6.7 to 5.8 MHz at typ without moving the amplifier's first pole. The worst case over the four corners is now 54.0 degrees (code 1, OUT 3.3 V), and code 63 reads 68.6 to 86.6 degrees. The Miller capacitor cannot grow: at slow_cold the loop's phase at 100 Hz is already -44 degrees, and 12 pF made it -55, which the stability script rejects as a loop gain of the wrong sign. A larger XRZ gave up to 63 degrees at typ but at most 52.8 at slow_cold and deepened the code-1 dip. A capacitor across XRD, smaller loads and a smaller mirror of the NMOS pair gave the same margin or less. The smaller tail costs noise at fast_hot (noise_fs 80.74 to 80.38 dB; a 6 uA tail read 80.15 dB), and the enable peak there rose from 11.7 to 14.1 % (code 40, low range), while typ and slow_cold improved (13.2 to 9.9 % and 16.4 to 12.2 %).
 
 With XPT at 7 by 1 um, the enable bench at slow_cold found no disabled operating point (gmin stepping, source stepping and the transient start all failed, with no node named), and a 10 by 1.4 um tail failed the same way, while 8 by 1.15 um and 14 by 2 um converge. The disabled operating point there is reached by gmin stepping, so it depends on small differences in the netlist.
+
+## Dip at SENSE
+
+With VCG tracking the code, X sits near VY before SENSE, but the LED current still dips at SENSE: at typ by 43 % at code 1 and 28 to 32 % at code 8, and by 13 % at code 40 in the high range (enable bench, extracted core). The amplifier's slew boost ends at SENSE by switching its sources, and the switched sources kick nb1 up by 21 mV and IBEA down by 28 mV through the boost devices' gate capacitance. XNO and XPB1 then pull G down, and because G sits near 0.25 V in weak inversion at code 1, the current falls by 40 %. At codes 40 and 63 SENSE comes while the current is still rising (58 % of final at code 63 in the low range, X 0.10 V against VY at 0.25 V), so any boost left after SENSE adds slew and a peak.
+
+Three attempts were made on the schematic of hb_core at typ (enable bench; peak and dip in %, the worst of the eight pulses, settle the longest):
+
+| attempt | change | worst peak | worst dip | longest settle |
+|---|---|---|---|---|
+| before | | 11.0 (code 8 high) | 42.6 (code 1 high) | 511 ns |
+| 1 | the boost's gates on their own bias nodes, faded out after SENSE through a device scaled from MREF, so that the fade runs in proportion to the code's current | 17.6 (code 63 low) | 6.9 (code 1 high) | 626 ns |
+| 2 | the boost's gates fed from nb1 and IBEA through 200 kohm | 9.2 (code 1 high) | 34.3 (code 1 high) | 536 ns |
+| 3 | attempt 1 with a 45 uA tail boost, ended at once at SENSE above about code 20 by a detector on G, and otherwise cut once the fade reaches a tenth | 5.1 (code 63 low) | 7.9 (code 40 high) | 843 ns |
+
+Fourteen variants of these (fade lengths, boost sizes, the detector's load and threshold) moved the misses between codes but none met 5 % for both figures at every code. Own bias nodes for the boost remove the kick, and a slow fade holds the low-code dips to 1 to 4 %, but at code 40 the sense step rings (R swings from 0.21 to 0.38 V in the high range), so an abrupt end leaves a 7 to 8 % dip there and a slow fade a 7 to 9 % peak in the low range. Codes 40 in the low and high range run at the same G (0.52 V), so no detector on G can tell them apart. The remaining misses come from SENSE arriving before the current has settled and from the loop's damping at that moment, not from the boost, so nothing was kept, and enable_dip stays in signoff/pending with its figure.
+
+## Disabled operating point after the supply cut
+
+After the cuts in hb_bias and hb_cgsw, the enable and sequence benches at slow_cold found no operating point for the disabled circuit at their first time point (Newton, dynamic and true gmin stepping and source stepping failed, and the transient fallback stopped with every node at NaN). While the bias is off, VCGF, VCG and the follower gate gb rest on leakage alone (0.74, 0.37 and 0.74 V in a solution that converged), and with the extra level shift XMSP gone only one subthreshold diode at -40 C joins VCGF to VCG. Restoring a 30 um diode there converged, and a 1 um one did not, and neither did a 10 Mohm resistor, an hv switch from VCGF (or VCGF and VCG) to VSS while disabled, nodesets on VCGF, VCG and gb, or more gmin and source steps. A smaller shunt resistance on every node (ngspice's rshunt, 1e12 ohm in place of 1e14 ohm, 1 pA per volt) converged at once, so the whole-circuit configuration now uses it. It adds at most a few nA to any current that a row reads. The transient benches that start disabled (compliance, disabled, enable, restart, ripple and supply) also take their first operating point from a 4 us power-up with EN low, as the static benches do. The sequence bench cannot, because its d_cosim logic does not follow the power-up, and EN then never rose.
