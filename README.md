@@ -103,11 +103,12 @@ layout/hb_core.py draws hb_core with klayout.db and the kit's PCells. The 202 ou
 
 ## Using it
 
-You need ngspice, Icarus Verilog (13, whose libvvp ngspice's d_cosim loads), Python 3 with matplotlib, make, KLayout's Python module in `$PYTHON_EXE`, Magic and netgen, Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command, which judges every row of the specification and is not part of this project. Install matplotlib with `python3 -m pip install matplotlib` if your Python lacks it. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+You need ngspice, Icarus Verilog (13, whose libvvp ngspice's d_cosim loads), Python 3 with matplotlib, make, KLayout's Python module in `$PYTHON_EXE`, Magic and netgen, Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command, which judges every row of the specification and is not part of this project. `make sim` and CI install matplotlib from PyPI if your Python lacks it (the python_packages target). Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
     make sim        # the pulse sequence at the typical corner, driven by hubeam_ctrl: each pulse's LED current against its ideal value, and doc/sequence.png
     make cosim      # hubeam_ctrl compiled by Icarus for the sequence bench's d_cosim (make sim and make test build it)
     make test       # everything CI runs: the project's own tests, then signoff run on each configuration in signoff/
+    make python_packages  # matplotlib for the plot scripts, from PyPI if missing (make sim runs it)
     make layout     # build/gds/hb_core.gds (never committed)
     make extract    # hb_core's extraction with parallel devices merged, which the whole-circuit benches simulate
     make crossings  # each block's shortest bench at five crossings of the corners, outside CI, into doc/crossings.md

@@ -372,3 +372,26 @@ Fourteen variants of these (fade lengths, boost sizes, the detector's load and t
 ## Disabled operating point after the supply cut
 
 After the cuts in hb_bias and hb_cgsw, the enable and sequence benches at slow_cold found no operating point for the disabled circuit at their first time point (Newton, dynamic and true gmin stepping and source stepping failed, and the transient fallback stopped with every node at NaN). While the bias is off, VCGF, VCG and the follower gate gb rest on leakage alone (0.74, 0.37 and 0.74 V in a solution that converged), and with the extra level shift XMSP gone only one subthreshold diode at -40 C joins VCGF to VCG. Restoring a 30 um diode there converged, and a 1 um one did not, and neither did a 10 Mohm resistor, an hv switch from VCGF (or VCGF and VCG) to VSS while disabled, nodesets on VCGF, VCG and gb, or more gmin and source steps. A smaller shunt resistance on every node (ngspice's rshunt, 1e12 ohm in place of 1e14 ohm, 1 pA per volt) converged at once, so the whole-circuit configuration now uses it. It adds at most a few nA to any current that a row reads. The transient benches that start disabled (compliance, disabled, enable, restart, ripple and supply) also take their first operating point from a 4 us power-up with EN low, as the static benches do. The sequence bench cannot, because its d_cosim logic does not follow the power-up, and EN then never rose.
+
+## Supply budget
+
+The supply row is 650 uA at typ, with the LED excluded, at full scale in either range. The supply bench reads SUPPLY_TOTAL at typ on the extracted core (CI_RUN), against 413 uA before MREF was doubled and the branches for light quality were added. The branches that this work added or changed, at typ and code 63 in the high range, with their currents from the development runs of each block:
+
+| branch | block | current | note |
+|---|---|---|---|
+| DAC at code 63 | hb_dac | 252 uA | twice the former 126 uA, for MREF's second unit |
+| DAC diode | hb_dac, hb_bias | 40 uA | ten units, four IREF copies |
+| VBPC sink | hb_bias | 10 uA | as before the noise work |
+| copy DAC for the VCG replica | hb_dac | 16.1 uA | a sixteenth of the DAC, while the bias runs |
+| VCG feed (XPCG), the replica and its shunt | hb_bias | 25.2 uA | 9 to 25 uA of it in the shunt, from VLED |
+| replica amplifier | hb_bias | 2 uA | |
+| VLED reference (XPR) and VY reference (XPYR) | hb_bias | 5.0 and 4.9 uA | halved with the feed |
+| PARK copy of IREF and its mirror | hb_bias | 0.06 and 0.37 uA | from VLED, also while disabled |
+| followers | hb_cgsw | 2 x 15 uA | 0.42 uA/um |
+| slew sources | hb_cgsw | 2 x 22.5 uA | doubled only from CASON to SENSE |
+| level shifters | hb_cgsw | 2 x 2.5 uA | |
+| ripple boost amplifier | hb_cgsw | 10 uA | |
+| hold paths while disabled | hb_cgsw | 0.2 uA a slice | while the slice is on |
+| amplifier tail | hb_ea | 7 uA | 10 uA before |
+| enable presets | hb_ea | about 480 uA for 19 to 30 ns | counted as transient current, nothing static |
+| rise boost sinks in hb_cgsw | hb_cgsw | 2 x 2.5 uA from CASON to SENSE | nothing static |
