@@ -16,7 +16,7 @@ Vrngs rngs 0 0
 .include benches/linearity_pins.sp
 Vtstart tstart 0 {tstart}
 Vdwell dwell 0 {dwell}
-Vtstop tstop 0 {tstop}
+.csparam stop_time = {tstop}
 
 * OUT at 0.6 V through 1 ohm
 Vout outs 0 0.6
@@ -25,17 +25,16 @@ Rout outs out 1
 .control
 set num_threads=1
 
-* Each range starts from its operating point at code 63, found by a 4 us power-up in steps of
-* at most 2 ns, and steps down to code 1 with EN high. The relative tolerance is 1e-3 in this
-* bench. It read the same currents as 1e-4 to 0.01 % in a third of the time, and it stopped
-* earlier versions only where a timer switched, which the code steps never make it do.
+* Each range starts from its operating point at code 63, which the transient finds by a 4 us
+* power-up in steps of at most 2 ns, and steps down to code 1 with EN high. The relative
+* tolerance is 1e-3 in this bench. It read the same currents as 1e-4 to 0.01 % in a third of
+* the time, and it stopped earlier versions only where a timer switched, which the code steps
+* never make it do.
 option reltol=1e-3
 optran 0 0 0 2n 4u 0
 foreach range 0 1
   alter Vrngs dc=$range
-  op
-  let stop = v(tstop)
-  tran 1n $&stop 0 50n
+  tran 1n $&stop_time 0 50n
   let iout = -i(Vout)
   let t0 = v(tstart)[0]
   let dw = v(dwell)[0]
@@ -61,7 +60,8 @@ foreach range 0 1
   let current{$range} = {$steps}.current
 end
 
-* code 0 in each range, from the operating point with every code pin low
+* code 0 from the operating point with every code pin low
+* hb_drv gates the range with its internal enable, so code 0 is the same in both ranges.
 alter @vd5s[pwl] = [ 0 0 ]
 alter @vd4s[pwl] = [ 0 0 ]
 alter @vd3s[pwl] = [ 0 0 ]
@@ -69,14 +69,12 @@ alter @vd2s[pwl] = [ 0 0 ]
 alter @vd1s[pwl] = [ 0 0 ]
 alter @vd0s[pwl] = [ 0 0 ]
 echo "code ilo ihi" > linearity.txt
-foreach range 0 1
-  alter Vrngs dc=$range
-  op
-  let off = -i(Vout)
-  set zero = $curplot
-  setplot const
-  let current{$range}[0] = {$zero}.off
-end
+op
+let off = -i(Vout)
+set zero = $curplot
+setplot const
+let current0[0] = {$zero}.off
+let current1[0] = {$zero}.off
 let code = 0
 while code < 64
   let low = current0[code]
