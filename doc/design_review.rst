@@ -150,8 +150,8 @@ The architecture was reviewed before any circuit was designed, by reviewers who 
    * - R6-4
      - CI used 334 minutes of CPU, which a 2-core machine cannot finish within CI's 120 minutes.
      - Serious
-     - The static benches take their operating points from power-ups (optran), linearity steps the code with EN high, and the transient benches drop their step bursts except at turn-offs (design notes, CI time of the benches). .ci/run prints its CPU time.
-     - .ci/run on a clean clone (its last line)
+     - Partly met. The static benches take their operating points from power-ups (optran), linearity steps the code with EN high and takes three power-ups a run, and the transient benches drop their step bursts except at turn-offs (design notes, CI time of the benches). .ci/run prints its CPU time, which is still over 150 minutes, because the circuit grew and every power-up takes about 20 s.
+     - .ci/run on a clean clone (its last line); listed in signoff/pending (ci_cpu)
    * - R6-5
      - make sim on a fresh machine stops because nothing installs matplotlib.
      - Moderate

@@ -31,75 +31,79 @@ Hubeam is a 6-bit current DAC that sinks up to 25.2 mA from the cathode of a PPG
 
 ## Results
 
-Every figure below is untrimmed. The output core (hb_core) is simulated from its extracted layout (capacitance only, parallel devices merged), and hb_drv, hb_bias, hb_dac and hb_cgsw from their schematics with estimated loads on the wires between blocks; this is the source "extracted core, schematic blocks". signoff's own table (build/signoff/hubeam/spec/table.md) says "met on the schematic" for these rows, because four of the five blocks have no layout. The figures come from `signoff run signoff/hubeam.toml` inside `.ci/run` on a clean clone of commit 7a9e97f. The worst figure is taken over the four corners (typ, slow_cold, slow_hot, fast_hot), or over the 30 fixed-seed mismatch samples at typ for the rows that end in _mismatch, and the range is that of every corner or sample. The rows come from the specification, and the device-stress, hb_drv, restart and enable_peak rows are the project's own.
+Every figure below is untrimmed. The output core (hb_core) is simulated from its extracted layout (capacitance only, parallel devices merged), and hb_drv, hb_bias, hb_dac and hb_cgsw from their schematics with estimated loads on the wires between blocks; this is the source "extracted core, schematic blocks". signoff's own table (build/signoff/hubeam/spec/table.md) says "met on the schematic" for these rows, because four of the five blocks have no layout. The figures come from `signoff run signoff/hubeam.toml` inside `.ci/run` on a clean clone of commit CI_COMMIT. The worst figure is taken over the four corners (typ, slow_cold, slow_hot, fast_hot), or over the 30 fixed-seed mismatch samples at typ for the rows that end in _mismatch, and the range is that of every corner or sample. The rows come from the specification, and the device-stress, hb_drv, restart, enable_peak, enable_dip, noise and ripple rows are the project's own.
 
 | row | limit | worst | at | range | unit | source | status |
 |---|---|---|---|---|---|---|---|
-| fs_lo | -4 to 4 | 2.55 | fast_hot | -2.08 to 2.55 | % | extracted core, schematic blocks | met |
-| fs_hi | -4 to 4 | 2.52 | fast_hot | -2.08 to 2.52 | % | extracted core, schematic blocks | met |
-| fs_lo_mismatch | -6 to 6 | 3.72 | typ sample 23 | -2.30 to 3.72 | % | extracted core, schematic blocks | met |
-| fs_hi_mismatch | -6 to 6 | 3.58 | typ sample 6 | -2.42 to 3.58 | % | extracted core, schematic blocks | met |
-| compliance_hi | <= 1 | 0.713 | slow_hot | 0.616 to 0.713 | % | extracted core, schematic blocks | met |
-| compliance_0v4 | <= 1 | 2.46 | slow_hot | 1.01 to 2.46 | % | extracted core, schematic blocks | missed (stretch) |
-| dnl_lo | <= 0.5 | 0.268 | slow_hot | 0.00426 to 0.268 | LSB | extracted core, schematic blocks | met |
-| dnl_hi | <= 0.5 | 0.104 | slow_hot | 0.00106 to 0.104 | LSB | extracted core, schematic blocks | met |
-| inl_lo | <= 1 | 0.272 | slow_hot | 0.00426 to 0.272 | LSB | extracted core, schematic blocks | met |
-| inl_hi | <= 1 | 0.104 | slow_hot | 0.0053 to 0.104 | LSB | extracted core, schematic blocks | met |
-| dnl_lo_mismatch | <= 0.5 | 0.268 | typ sample 3 | 0.0454 to 0.268 | LSB | extracted core, schematic blocks | met |
-| dnl_hi_mismatch | <= 0.5 | 0.268 | typ sample 3 | 0.0457 to 0.268 | LSB | extracted core, schematic blocks | met |
-| inl_lo_mismatch | <= 1 | 0.804 | typ sample 25 | 0.098 to 0.804 | LSB | extracted core, schematic blocks | met |
-| inl_hi_mismatch | <= 1 | 0.842 | typ sample 25 | 0.117 to 0.842 | LSB | extracted core, schematic blocks | met |
-| pm_lo | >= 50 | 78.5 | fast_hot | 78.5 to 83.8 | deg | extracted core, schematic blocks | met |
-| pm_hi | >= 50 | 76.6 | fast_hot | 76.6 to 82.3 | deg | extracted core, schematic blocks | met |
-| rise | <= 200 | 155 | slow_hot | 88.1 to 155 | ns | extracted core, schematic blocks | met |
-| fall | <= 200 | 147 | slow_hot | 101 to 147 | ns | extracted core, schematic blocks | met |
-| settle | <= 1000 | 731 | slow_hot | 543 to 731 | ns | extracted core, schematic blocks | met |
-| rise_100ns | <= 100 | 155 | slow_hot | 88.1 to 155 | ns | extracted core, schematic blocks | missed (stretch) |
-| fall_100ns | <= 100 | 147 | slow_hot | 101 to 147 | ns | extracted core, schematic blocks | missed (stretch) |
-| iq | <= 650 | 413 | typ | 413 | uA | extracted core, schematic blocks | met |
-| ioff | <= 5 | 4.38 | fast_hot | 4.38 | uA | extracted core, schematic blocks | met |
-| startup | <= 1000 | 478 | slow_cold | 270 to 478 | ns | extracted core, schematic blocks | met |
+| fs_lo | -4 to 4 | 2.24 | fast_hot | -1.31 to 2.24 | % | extracted core, schematic blocks | met |
+| fs_hi | -4 to 4 | 2.21 | fast_hot | -1.31 to 2.21 | % | extracted core, schematic blocks | met |
+| fs_lo_mismatch | -6 to 6 | 2.87 | typ sample 6 | -1.28 to 2.87 | % | extracted core, schematic blocks | met |
+| fs_hi_mismatch | -6 to 6 | 2.64 | typ sample 6 | -1.14 to 2.64 | % | extracted core, schematic blocks | met |
+| compliance_hi | <= 1 | 0.575 | slow_cold | 0.411 to 0.575 | % | extracted core, schematic blocks | met |
+| compliance_0v4 | <= 1 | 0.613 | fast_hot | 0.524 to 0.613 | % | extracted core, schematic blocks | met |
+| dnl_lo | <= 0.5 | 0.00818 | fast_hot | 0.000763 to 0.00818 | LSB | extracted core, schematic blocks | met |
+| dnl_hi | <= 0.5 | 0.0104 | fast_hot | 0.000715 to 0.0104 | LSB | extracted core, schematic blocks | met |
+| inl_lo | <= 1 | 0.0286 | fast_hot | 0.00123 to 0.0286 | LSB | extracted core, schematic blocks | met |
+| inl_hi | <= 1 | 0.027 | fast_hot | 0.0013 to 0.027 | LSB | extracted core, schematic blocks | met |
+| dnl_lo_mismatch | <= 0.5 | 0.150 | typ sample 17 | 0.0266 to 0.150 | LSB | extracted core, schematic blocks | met |
+| dnl_hi_mismatch | <= 0.5 | 0.150 | typ sample 17 | 0.0292 to 0.150 | LSB | extracted core, schematic blocks | met |
+| inl_lo_mismatch | <= 1 | 0.456 | typ sample 4 | 0.0234 to 0.456 | LSB | extracted core, schematic blocks | met |
+| inl_hi_mismatch | <= 1 | 0.441 | typ sample 4 | 0.0295 to 0.441 | LSB | extracted core, schematic blocks | met |
+| pm_lo | >= 50 | 56.9 | typ | 56.9 to 63.1 | deg | extracted core, schematic blocks | met |
+| pm_hi | >= 50 | 54.0 | typ | 54.0 to 60.8 | deg | extracted core, schematic blocks | met |
+| rise | <= 200 | 70.6 | slow_hot | 46.0 to 70.6 | ns | extracted core, schematic blocks | met |
+| fall | <= 200 | 148 | slow_hot | 104 to 148 | ns | extracted core, schematic blocks | met |
+| settle | <= 1000 | 840 | slow_cold | 625 to 840 | ns | extracted core, schematic blocks | met |
+| rise_100ns | <= 100 | 70.6 | slow_hot | 46.0 to 70.6 | ns | extracted core, schematic blocks | met |
+| fall_100ns | <= 100 | 148 | slow_hot | 104 to 148 | ns | extracted core, schematic blocks | missed (stretch) |
+| iq | <= 650 | 606 | typ | 606 | uA | extracted core, schematic blocks | met |
+| ioff | <= 5 | 4.36 | fast_hot | 4.36 | uA | extracted core, schematic blocks | met |
+| startup | <= 1000 | 4200 | fast_hot | 234 to 4200 | ns | extracted core, schematic blocks | MISSED |
 | function_typ | <= 0 | 0 | typ | 0 |  | extracted core, schematic blocks | met |
 | function | <= 0 | 0 | typ | 0 |  | extracted core, schematic blocks | met |
-| model_lo | -1 to 1 | -0.016 | slow_hot | -0.016 to 0.00346 | % | model and extracted core | met |
-| model_hi | -1 to 1 | -0.0119 | slow_hot | -0.0119 to 0.0033 | % | model and extracted core | met |
+| model_lo | -1 to 1 | 0.0759 | fast_hot | 0.00422 to 0.0759 | % | model and extracted core | met |
+| model_hi | -1 to 1 | 0.0938 | fast_hot | 0.00596 to 0.0938 | % | model and extracted core | met |
 | logic_bench | <= 0 | 0 | typ | 0 |  | RTL in Icarus | met |
 | logic_reset | <= 0 | 0 | typ | 0 |  | RTL in Icarus | met |
 | flow_routed | <= 0 | 0 | typ | 0 |  | routed hubeam_ctrl | met |
 | flow_setup | >= 0 | 13.3 | typ | 13.3 | ns | routed hubeam_ctrl | met |
 | flow_hold | >= 0 | 0.147 | typ | 0.147 | ns | routed hubeam_ctrl | met |
-| enable_lv | <= 1.45 | 1.43 | fast_hot | 1.22 to 1.43 | V | extracted core, schematic blocks | met |
-| enable_hv_vds | <= 3.60 | 3.09 | fast_hot | 2.39 to 3.09 | V | extracted core, schematic blocks | met |
-| enable_hv_vgs | <= 3.30 | 2.28 | fast_hot | 2.16 to 2.28 | V | extracted core, schematic blocks | met |
-| enable_hv_vgd | <= 3.30 | 2.66 | fast_hot | 2.25 to 2.66 | V | extracted core, schematic blocks | met |
+| enable_lv | <= 1.45 | 1.44 | fast_hot | 1.22 to 1.44 | V | extracted core, schematic blocks | met |
+| enable_hv_vds | <= 3.6 | 3.40 | fast_hot | 2.59 to 3.40 | V | extracted core, schematic blocks | met |
+| enable_hv_vgs | <= 3.3 | 2.49 | slow_hot | 2.24 to 2.49 | V | extracted core, schematic blocks | met |
+| enable_hv_vgd | <= 3.3 | 3.20 | fast_hot | 2.53 to 3.20 | V | extracted core, schematic blocks | met |
 | disabled_lv | <= 1.45 | 1.32 | fast_hot | 1.08 to 1.32 | V | extracted core, schematic blocks | met |
-| disabled_hv_vds | <= 3.60 | 3.58 | fast_hot | 3.43 to 3.58 | V | extracted core, schematic blocks | met |
-| disabled_hv_vgs | <= 3.30 | 2.54 | typ | 1.08 to 2.54 | V | extracted core, schematic blocks | met |
-| disabled_hv_vgd | <= 3.30 | 3.29 | fast_hot | 3.05 to 3.29 | V | extracted core, schematic blocks | met |
+| disabled_hv_vds | <= 3.6 | 3.58 | fast_hot | 3.34 to 3.58 | V | extracted core, schematic blocks | met |
+| disabled_hv_vgs | <= 3.3 | 1.32 | fast_hot | 1.08 to 1.32 | V | extracted core, schematic blocks | met |
+| disabled_hv_vgd | <= 3.3 | 3.30 | fast_hot | 2.93 to 3.30 | V | extracted core, schematic blocks | met |
 | startup_lv | <= 1.45 | 1.43 | fast_hot | 1.09 to 1.43 | V | extracted core, schematic blocks | met |
-| startup_hv_vds | <= 3.60 | 3.36 | fast_hot | 2.59 to 3.36 | V | extracted core, schematic blocks | met |
-| startup_hv_vgs | <= 3.30 | 2.72 | fast_hot | 2.02 to 2.72 | V | extracted core, schematic blocks | met |
-| startup_hv_vgd | <= 3.30 | 3.06 | fast_hot | 2.19 to 3.06 | V | extracted core, schematic blocks | met |
+| startup_hv_vds | <= 3.6 | 3.44 | fast_hot | 2.51 to 3.44 | V | extracted core, schematic blocks | met |
+| startup_hv_vgs | <= 3.3 | 2.62 | slow_cold | 2.26 to 2.62 | V | extracted core, schematic blocks | met |
+| startup_hv_vgd | <= 3.3 | 3.07 | fast_hot | 2.42 to 3.07 | V | extracted core, schematic blocks | met |
 | drv_outputs | <= 0 | 0 | typ | 0 |  | schematic (hb_drv) | met |
-| drv_lv | <= 1.45 | 1.38 | fast_hot | 1.18 to 1.38 | V | schematic (hb_drv) | met |
-| enable_peak | <= 5 | 25.0 | fast_hot | 11.5 to 25.0 | % | extracted core, schematic blocks | missed, in signoff/pending |
-| restart | <= 1000 | 529 | slow_hot | 321 to 529 | ns | extracted core, schematic blocks | met |
+| drv_lv | <= 1.45 | 1.37 | fast_hot | 1.16 to 1.37 | V | schematic (hb_drv) | met |
+| enable_peak | <= 5 | 13.0 | fast_hot | 7.54 to 13.0 | % | extracted core, schematic blocks | missed, in signoff/pending |
+| enable_dip | <= 5 | 45.0 | typ | 35.0 to 45.0 | % | extracted core, schematic blocks | MISSED |
+| noise_fs | >= 80 | 80.8 | slow_cold | 80.8 to 81.1 | dB | extracted core, schematic blocks | met |
+| noise_c1 | >= 68 | 69.5 | slow_cold | 69.5 to 70.2 | dB | extracted core, schematic blocks | met |
+| ripple | <= 0.05 | 0.029 | slow_hot | 0.00998 to 0.029 | % | extracted core, schematic blocks | met |
+| restart | <= 1000 | 456 | slow_cold | 414 to 456 | ns | extracted core, schematic blocks | met |
 
 ![LED current and EN through the sequence bench at typ](doc/sequence.png)
 
 The plot shows the sequence bench at typ, drawn by benches/plot_sequence.py from the typ run of the same CI run: hubeam_ctrl, inside the transistor simulation through d_cosim, serves twelve requests 3 us apart through codes 63, 1, 31, 32 and 0 in both ranges, then a request that rises 0.2 us after the one before it falls and is held until the 26-clock off window ends. The datasheet (doc/datasheet.md) has the curves and the per-corner figures.
 
-The project also holds its own rows on device stress in the enable, disabled and startup benches (lv 1.45 V, hv VDS 3.6 V, hv VGS and VGD 3.3 V), on hb_drv's outputs, on the restart after a short code-0 window and on the enable overshoot, each with a goal. Every one of them is met except enable_peak: the LED current overshoots its final value by up to 25.0 % (code 1, high range, fast_hot) against the 5 % of the plan's enable budget, after three recorded attempts (doc/design_notes.md, Enable overshoot), and it stands in signoff/pending with that figure. The stretch rows compliance_0v4, rise_100ns and fall_100ns are missed and gate nothing. The three planted faults of hubeam.toml are caught: the DAC's MSB weight by fs_lo, bit 1's swapped switch drives at the top level by model_hi, and a held request loaded from the shadow register at the window's end by logic_bench.
+The project also holds its own rows on device stress in the enable, disabled and startup benches (lv 1.45 V, hv VDS 3.6 V, hv VGS and VGD 3.3 V), on hb_drv's outputs, on the restart after a short code-0 window, on the light's noise and VLED ripple, and on the enable overshoot and dip, each with a goal. The noise rows hold the setting's current over its rms noise from 0.1 to 10 Hz to at least 80 dB at code 63 and 68 dB at code 1 (high range), and the ripple row the LED current's peak to peak with 100 mV on VLED at 100 kHz, 1 MHz and 2 MHz to 0.05 % of the setting. Every project row is met except enable_peak and enable_dip. The LED current overshoots its final value by up to 13.0 % (code 8, high range, fast_hot) and dips by up to 45.0 % at SENSE (code 1, high range, typ) against 5 % each, and both stand in signoff/pending with their figures and the attempts recorded in doc/design_notes.md (Enable overshoot, Dip at SENSE). The stretch row fall_100ns is missed and gates nothing. The three planted faults of hubeam.toml are caught: the DAC's MSB weight by fs_lo, bit 1's swapped switch drives at the top level by model_hi, and a held request loaded from the shadow register at the window's end by logic_bench.
 
 ## Control logic and model
 
-hubeam_ctrl (rtl/hubeam_ctrl.sv) loads code and range from a shadow register when a slot request rises, raises EN one clock later, drops it on the first clock with the request low, and then holds EN low and the code frozen for 26 clocks at 50 MHz, with a request that rises in that window held until it ends. Its Icarus testbench around the real-number model (model/hubeam.sv) counts 0 failed checks and its reset test 0 unknown outputs. The stock OpenROAD flow routes it with 0 violations, and OpenSTA on the routed block gives 13.3 ns of setup slack and 0.147 ns of hold slack, the worst of the slow and fast Liberty with a 5 % derate (flow/flow.py). The flow's DRC runs the kit's deck without its density rules, which a 135 by 135 um block can't meet alone. signoff/pending lists that. The model bench fits the model's parameters at each corner from block simulations and compares its full scale with the whole transistor circuit: within -0.016 to +0.0035 % in both ranges at the four corners, against ±1 %.
+hubeam_ctrl (rtl/hubeam_ctrl.sv) loads code and range from a shadow register when a slot request rises, raises EN one clock later, drops it on the first clock with the request low, and then holds EN low and the code frozen for 26 clocks at 50 MHz, with a request that rises in that window held until it ends. Its Icarus testbench around the real-number model (model/hubeam.sv) counts 0 failed checks and its reset test 0 unknown outputs. The stock OpenROAD flow routes it with 0 violations, and OpenSTA on the routed block gives 13.3 ns of setup slack and 0.147 ns of hold slack, the worst of the slow and fast Liberty with a 5 % derate (flow/flow.py). The flow's DRC runs the kit's deck without its density rules, which a 135 by 135 um block can't meet alone. signoff/pending lists that. The model bench fits the model's parameters at each corner from block simulations and compares its full scale with the whole transistor circuit: within +0.004 to +0.094 % in both ranges at the four corners, against ±1 %. The model's default parameters are its typical fit from a run of the model bench at typ on commit 82dc4c7's circuit.
 
 ## Layout
 
 ![hb_core as drawn](doc/hb_core_layout.png)
 
-layout/hb_core.py draws hb_core with klayout.db and the kit's PCells. The 202 output units (MREF's two and both slices' 200) stand in one common-centroid array of 3 rows by 68, with MREF's units side by side at its centre, a ring of dummies and one more dummy at each end of the middle row. Each slice takes a checkerboard on the left half of the array, mirrored onto the right half, so that both slices' centroids fall on MREF's, which the script checks each time it draws the core. The hv cascodes stand above the array in their own thick-oxide region. The error amplifier lies below it in two rows, with its input pair and loads in ABBA and a dummy at each end of every matched pair, and its enable presets to the right. Its three MIM capacitors stand right of the array. The core is 274.4 by 127.2 um (34918 um2). `signoff run signoff/hb_core.toml` finds no DRC error (the kit's KLayout deck; density and antenna rules are not run), an LVS match, and the high-range mirror ratio of the extracted core alone (ratio_hi, OUT against 100 times the 252 uA into R, OUT at 0.6 V) within -0.11 to +0.05 % of ideal at the four corners against ±4 %, and its planted layout fault (the X sense tap moved onto MREF's drain) is caught by LVS. These figures come from a run outside CI on the commit that drew this layout. The row's description in the locked signoff/hb_core.limits.toml still names 200 times 126 uA, the same 25.2 mA with the former one-unit MREF. The IR drops on the output path, which no simulation sees, are computed in doc/design_notes.md (Output current wiring).
+layout/hb_core.py draws hb_core with klayout.db and the kit's PCells. The 202 output units (MREF's two and both slices' 200) stand in one common-centroid array of 3 rows by 68, with MREF's units side by side at its centre, a ring of dummies and one more dummy at each end of the middle row. Each slice takes a checkerboard on the left half of the array, mirrored onto the right half, so that both slices' centroids fall on MREF's, which the script checks each time it draws the core. The hv cascodes stand above the array in their own thick-oxide region. The error amplifier lies below it in two rows, with its input pair and loads in ABBA and a dummy at each end of every matched pair, and its enable presets to the right. Its three MIM capacitors stand right of the array. The core is 274.4 by 127.2 um (34918 um2). `signoff run signoff/hb_core.toml` finds no DRC error (the kit's KLayout deck; density and antenna rules are not run), an LVS match, and the high-range mirror ratio of the extracted core alone (ratio_hi, OUT against 100 times the 252 uA into R, OUT at 0.6 V) within +0.050 to +0.121 % of ideal at the four corners against ±4 %, and its planted layout fault (the X sense tap moved onto MREF's drain) is caught by LVS. These figures come from the same CI run. The row's description in the locked signoff/hb_core.limits.toml still names 200 times 126 uA, the same 25.2 mA with the former one-unit MREF. The IR drops on the output path, which no simulation sees, are computed in doc/design_notes.md (Output current wiring).
 
 ## Using it
 
@@ -113,7 +117,7 @@ You need ngspice, Icarus Verilog (13, whose libvvp ngspice's d_cosim loads), Pyt
     make extract    # hb_core's extraction with parallel devices merged, which the whole-circuit benches simulate
     make crossings  # each block's shortest bench at five crossings of the corners, outside CI, into doc/crossings.md
 
-CI runs `.ci/run`, which installs what is missing, runs `make test`, draws the sequence plot and the datasheet's curves from the runs it has just made (build/sequence.png, build/datasheet/) and prints signoff/pending. On a clean clone with 8 cores, `.ci/run` took 2991 s (50 min) on commit 7a9e97f, of which the whole-circuit spec check took 2713 s and its three faults 204 s, against the 30 min aim; the miss is listed in signoff/pending. The crossings (doc/crossings.md, from `make crossings` on commit 087b7e6 with uncommitted changes, before the blocks changed in later commits, and not rerun since) miss 13 figures, listed there and in signoff/pending.
+CI runs `.ci/run`, which installs what is missing, runs `make test`, draws the sequence plot and the datasheet's curves from the runs it has just made (build/sequence.png, build/datasheet/) and prints signoff/pending. On a clean clone with 8 cores and an empty HOME, `.ci/run` took CI_WALL on commit CI_COMMIT, of which the whole-circuit spec check took CI_SPEC, and it printed a CPU time of CI_CPU (user plus sys), against the 150 minutes that a 2-core machine allows within CI's 120 minutes and the 30-minute aim; both misses are listed in signoff/pending. The crossings (doc/crossings.md, from `make crossings` on commit 82dc4c7, whose circuit is the one signed off here) miss 7 figures, each listed there and in signoff/pending.
 
 ## Files
 

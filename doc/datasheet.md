@@ -2,7 +2,7 @@
 
 Hubeam is a 6-bit current DAC that sinks up to 25.2 mA from the cathode of an LED or VCSEL, for the optical front end of a wearable PPG and pulse-oximetry chip on IHP SG13G2. It has two ranges, 0.2 mA per LSB to 12.6 mA and 0.4 mA per LSB to 25.2 mA. The current is set without trim and holds against cathode voltage, supply and temperature.
 
-The output is a feedback-tail mirror. A binary-weighted PMOS DAC sets 2 to 126 uA into a reference device (MREF). An error amplifier compares MREF's drain with the drains of the output devices and drives all their gates, so that the output carries MREF's current times the area ratio (100 units in the low range, 200 in the high range) at equal drain voltage, even in triode. Thick-oxide cascodes between the output devices and the cathode take the LED supply. Their gates come from a replica on VLED and are switched to set the enable edges. Every figure in this datasheet is untrimmed.
+The output is a feedback-tail mirror. A binary-weighted PMOS DAC sets 4 to 252 uA into a reference device (MREF, two output units). An error amplifier compares MREF's drain with the drains of the output devices and drives all their gates, so that the output carries MREF's current times the area ratio (50 in the low range and 100 in the high range, with 100 units a slice) at equal drain voltage, even in triode. Thick-oxide cascodes between the output devices and the cathode take the LED supply. Their gates come from a replica on VLED that carries a copy of the DAC current, so that the cascodes hold the output devices' drains at the reference's level at every code, and they are switched to set the enable edges. Once the output is on, an AC-coupled amplifier regulates the output devices' drains against ripple on VLED. Every figure in this datasheet is untrimmed.
 
 ## Block diagram
 
@@ -23,9 +23,9 @@ The output is a feedback-tail mirror. A binary-weighted PMOS DAC sets 2 to 126 u
 | block | file | function |
 |---|---|---|
 | hb_drv | spice/hb_drv.sp | input buffers, code-0 detection, range gated by the internal enable |
-| hb_bias | spice/hb_bias.sp | IREF diode and mirrors, amplifier and DAC biases, VY, the cascode-gate replica VCG, the park level PARK, supply detectors |
-| hb_dac | spice/hb_dac.sp | six binary-weighted cells of 2 uA cascoded PMOS units with switch pairs |
-| hb_cgsw | spice/hb_cgsw.sp | level shifters, the CASON and SENSE delays, cascode-gate switches and slew sources |
+| hb_bias | spice/hb_bias.sp | IREF diode and mirrors, amplifier and DAC biases, VY, the cascode-gate replica VCG on the copy DAC's current, the park level PARK, supply detectors |
+| hb_dac | spice/hb_dac.sp | six binary-weighted cells of 4 uA cascoded PMOS units with switch pairs, and a copy at a sixteenth of the current for the VCG replica (RC) |
+| hb_cgsw | spice/hb_cgsw.sp | level shifters, the CASON and SENSE delays, cascode-gate switches, followers and slew sources, and the ripple boost on X |
 | hb_core | spice/hb_core.sp, hb_ea.sp, hb_slice.sp | error amplifier, MREF, two slices of 100 lv units under hv cascodes (drawn, layout/hb_core.py) |
 | hubeam_ctrl | rtl/hubeam_ctrl.sv | slot control logic at 50 MHz |
 
@@ -34,7 +34,7 @@ The output is a feedback-tail mirror. A binary-weighted PMOS DAC sets 2 to 126 u
 | pin | type | direction | level | function |
 |---|---|---|---|---|
 | VDD | supply | input | 1.08 to 1.32 V | core supply |
-| VLED | supply | input | 2.7 to 3.6 V | LED supply, feeds the cascode-gate replica and drive |
+| VLED | supply | input | 2.7 to 3.6 V, peak values with ripple | LED supply, feeds the cascode-gate replica and drive |
 | VSS | ground | | 0 V | ground and substrate, carries the output current |
 | IREF | analog | input | 0.45 to 0.65 V | 10 uA reference current sunk into its own diode, kept flowing while disabled |
 | EN | digital | input | VDD logic | 1 turns the output on, 0 turns every branch from VDD and VLED off |
@@ -49,7 +49,7 @@ Keep the code and RNG stable while EN is high. hubeam_ctrl guarantees this. A co
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
 | VDD | 1.08 | 1.20 | 1.32 | V |
-| VLED | 2.7 | 3.3 | 3.6 | V |
+| VLED, peak values with its ripple | 2.7 | 3.3 | 3.6 | V |
 | junction temperature | -40 | 27 | 85 | C |
 | IREF | | 10 | | uA |
 | OUT, full scale within 1 % of its value at 3.3 V | see LED headroom | | 3.3 | V |
@@ -120,6 +120,23 @@ LED current after EN rises, as a share of its final value, for codes 1, 8, 40 an
 
 hb_core as drawn by layout/hb_core.py: 274.4 by 127.2 um, the 202 output units in one common-centroid array with MREF's two units at its centre, the hv cascodes above, the error amplifier below, and its capacitors to the right.
 
+## Light quality
+
+The LED current's noise and its ripple from the LED supply land on the PPG measurement, whose signal is 0.05 to 2 % of the light. The noise bench runs the whole circuit enabled at code 63 and at code 1 in the high range, with OUT at 0.6 V through 1 ohm, and integrates the noise of the OUT current from 0.1 to 10 Hz. Its figures are the setting's current over that rms noise. The bench IREF is noiseless.
+
+| parameter | conditions | typ | slow_cold | slow_hot | fast_hot | goal | unit |
+|---|---|---|---|---|---|---|---|
+| noise, full scale | 25.2 mA over the rms noise from 0.1 to 10 Hz | 81.0 | 80.8 | 81.1 | 81.1 | 80 min | dB |
+| noise density at 1 Hz, full scale | | 1.05 | 1.07 | 1.03 | 1.04 | | uA/rtHz |
+| noise, code 1 | 0.4 mA over the rms noise from 0.1 to 10 Hz | 69.9 | 69.5 | 70.2 | 70.2 | 68 min | dB |
+| noise density at 1 Hz, code 1 | | 59.5 | 62.4 | 57.6 | 57.3 | | nA/rtHz |
+| IREF to LED current, relative | at 1 Hz, full scale | 0.968 | 0.973 | 0.965 | 0.964 | | |
+| ripple, 100 kHz | 100 mV peak to peak on VLED and the LED feed, code 63 high range | 0.001 | 0.001 | 0.0015 | 0.0011 | | % |
+| ripple, 1 MHz | as above | 0.0050 | 0.0068 | 0.011 | 0.0070 | | % |
+| ripple, 2 MHz | as above | 0.010 | 0.014 | 0.029 | 0.018 | 0.05 max | % |
+
+At full scale, 81.0 dB is 89 ppm of the current. The LED current follows the IREF pin with a relative gain of 0.97 at 1 Hz, so the noise of your reference adds 0.97 times its own relative noise in quadrature. An IREF with 46 ppm rms from 0.1 to 10 Hz (for example 0.46 nA rms on 10 uA) takes the full-scale figure to 80 dB at typ, and a quieter one leaves it nearer 81 dB. The noise bench's design notes list each device's share at both codes (Reference-path noise). Ripple on VLED is held off the light by an AC-coupled amplifier on the output devices' drains, whose action begins 150 to 200 ns after SENSE. VLED's limits of 2.7 and 3.6 V are peak values with the ripple included, so a supply with 100 mV of ripple must be centred at 3.55 V or lower. The ripple figures come from the ripple bench, where at fast_hot the sine is centred at 3.55 V.
+
 ## LED headroom
 
 The LED, its feed and the output must fit under VLED at full scale:
@@ -156,25 +173,25 @@ model/hubeam.sv is a real-number SystemVerilog model of the whole IP. It maps EN
 
 | parameter | meaning | typ |
 |---|---|---|
-| I_BIT0..I_BIT5 | DAC bit currents into R | 2.011 to 64.36 uA |
-| RATIO_LO, RATIO_HI | mirror ratio at 0.6 V, one slice and both | 100.05, 200.10 |
-| SLOPE, RISE_TOP, V_RISE | change of the ratio with cathode voltage above the knee | -1.9e-4 per V, 0.64 % at 3.3 V |
+| I_BIT0..I_BIT5 | DAC bit currents into R | 4.035 to 129.1 uA |
+| RATIO_LO, RATIO_HI | mirror ratio at 0.6 V, one slice and both | 50.013, 100.024 |
+| SLOPE, RISE_TOP, V_RISE | change of the ratio with cathode voltage above the knee | -1.5e-4 per V, 0.64 % at 3.3 V |
 | R_SLICE, KNEE_ORDER | drop-out of one slice below the knee | 10.8 ohm |
-| T_ON, TAU_RISE | EN to the start of the rise, and the rise's time constant | 304 ns, 36.6 ns |
-| TAIL, TAU_TAIL | share and time constant of a slow settling tail | 0 |
-| T_OFF, TAU_FALL | EN low to the start of the fall, and its time constant | 1.6 ns, 0.32 ns |
-| I_OFF | OUT current with EN low | 163 nA |
+| T_ON, TAU_RISE | EN to the start of the rise, and the rise's time constant | 330 ns, 13.6 ns |
+| TAIL, TAU_TAIL | share and time constant of a slow settling tail | 1.7 %, 189 ns |
+| T_OFF, TAU_FALL | EN low to the start of the fall, and its time constant | 1.6 ns, 1.5 ns |
+| I_OFF | OUT current with EN low | 166 nA |
 
-The defaults are the typical corner, from a run of the model bench at typ made while the model was built, and the CI run fits them again at every corner. The model bench (benches/model.py) fits every parameter at each corner from block simulations of the extracted core and the schematic blocks: the DAC's bit currents from hb_dac on hb_bias, the ratio and the cathode sweep from hb_core alone, and the edges from the cascode-gate switch with G held at its full-scale level. It then runs the fitted model in Icarus and the whole transistor circuit at code 63 in both ranges, and prints the model's full-scale error against the transistors. The edges are those of OUT's current with the amplifier's gate already settled, so the model leaves out the overshoot and the slower settling of the LED current that the enable bench shows (see Limits of this release), and the LED's own capacitance, which sets the light's fall at low codes.
+The defaults are the typical corner, from a run of the model bench at typ on the circuit of commit 82dc4c7, and the CI run fits them again at every corner. The model bench (benches/model.py) fits every parameter at each corner from block simulations of the extracted core and the schematic blocks: the DAC's bit currents from hb_dac on hb_bias, the ratio and the cathode sweep from hb_core alone, and the edges from the cascode-gate switch with G held at its full-scale level. It then runs the fitted model in Icarus and the whole transistor circuit at code 63 in both ranges, and prints the model's full-scale error against the transistors. The edges are those of OUT's current with the amplifier's gate already settled, so the model leaves out the overshoot and the slower settling of the LED current that the enable bench shows (see Limits of this release), and the LED's own capacitance, which sets the light's fall at low codes.
 
 ## Limits of this release
 
 These items stand in signoff/pending with their figures, except the stretch rows, which gate nothing:
 
-- The LED current overshoots its final value after EN by 11.5 to 25.0 % (worst at code 1, high range, fast_hot), against the 5 % that the plan's enable budget allows. Three attempts are recorded in the design notes (Enable overshoot). The settling row (1 % within 1 us) is met at every corner.
-- The stretch rows are missed: compliance from 0.4 V (2.46 % at slow_hot) and 100 ns edges (155 ns rise and 147 ns fall at slow_hot).
-- The block benches miss 13 figures at crossings of the corners outside CI (doc/crossings.md, four items in signoff/pending). The most serious is PARK at ff, 85 C and wcs passives, which gives 3.31 V gate to drain on an off cascode with OUT at 3.6 V against the project's 3.3 V. The others are cascode-gate timing and VY figures that leave their planned ranges. The whole-circuit rows at the four CI corners are met.
+- The LED current overshoots its final value after EN by 7.5 to 13.0 % (worst at code 8, high range, fast_hot) and dips by 35 to 45 % at SENSE (worst at code 1, high range, typ), against the 5 % each that the project holds. The dip comes from the end of the amplifier's slew boost at SENSE. The attempts are recorded in the design notes (Enable overshoot, Dip at SENSE). The settling row (1 % within 1 us) is met at every corner.
+- The stretch row fall_100ns is missed (148 ns at slow_hot).
+- The block benches miss 7 figures at crossings of the corners outside CI (doc/crossings.md, four items in signoff/pending). An off cascode sees 3.302 V gate to drain at ff, 85 C, VDD 1.08 V, VLED 2.7 V and bcs passives with OUT at 3.6 V, against the project's 3.3 V (3.299 V with wcs passives). The others are cascode-gate timing at that crossing and VY figures that leave their planned range. The whole-circuit rows at the four CI corners are met.
 - The flow's DRC of hubeam_ctrl does not run the kit's density rules.
-- A whole CI run takes 50 minutes against the 30-minute aim.
+- A whole CI run takes longer than the 30-minute aim and more CPU time than the 150 minutes that a 2-core machine allows.
 
-The mismatch rows run at typ only. The model's edges are those of OUT's current with the amplifier's gate already settled, so the model does not show the overshoot. The noise of the output was not simulated.
+The mismatch rows run at typ only. The model's edges are those of OUT's current with the amplifier's gate already settled, so the model does not show the overshoot or the dip. The noise and ripple figures exclude the reference's own noise and the LED's.

@@ -395,3 +395,34 @@ The supply row is 650 uA at typ, with the LED excluded, at full scale in either 
 | amplifier tail | hb_ea | 7 uA | 10 uA before |
 | enable presets | hb_ea | about 480 uA for 19 to 30 ns | counted as transient current, nothing static |
 | rise boost sinks in hb_cgsw | hb_cgsw | 2 x 2.5 uA from CASON to SENSE | nothing static |
+
+## LED-current noise shares
+
+The noise bench prints each device's share of the 0.1 to 10 Hz noise power of the OUT current. On the circuit as it stands (CI run on commit e82267f, typ, high range, extracted core; the names of the drawn devices are those of the merged extraction):
+
+| device | what it is | code 63 | code 1 |
+|---|---|---|---|
+| MREF (X525, two units) | reference device, 5.66 by 0.7 um a unit | 46.0 % | 63.1 % |
+| hb_dac XMR | the DAC's PMOS diode, ten units at 40 uA | 32.4 % | 2.5 % |
+| hb_dac bit units XMS | bit 5 2.7 %, bit 4 1.3 %, bit 3 0.7 %, bit 2 0.3 % | about 5 % in all | 25.9 % (bit 0) |
+| hb_bias XMREF and XMBP | IREF diode and the DAC diode's copy, 8 by 16 um | 5.5 % | 0.4 % |
+| amplifier input pair (X28, X32) | 56 by 0.7 um each | 7.1 % | 5.1 % |
+| amplifier loads (X851, X89) | 16 by 4 um each | 1.7 % | 1.2 % |
+| amplifier sinks (X29, X931) | 18 by 8 um each | 1.0 % | 0.8 % |
+| output units of the slices (X9, X2) | 200 units each | below 0.4 % | 0.6 % |
+
+The whole LED current carries 2253 nA rms at full scale (89.4 ppm, 80.97 dB) and 127.7 nA at code 1 (319 ppm, 69.92 dB). MREF and the DAC's diode set the full-scale figure, and MREF with bit 0's single unit the code-1 figure. A third MREF unit or a larger DAC diode would each cost supply current (126 uA for a third MREF unit) that the 650 uA row no longer leaves.
+
+## CPU time of CI after the light-quality work
+
+The clean-clone CI run on commit e82267f took 1932 s on 8 cores and 230.8 minutes of CPU, against 150 minutes. The circuit grew (the copy DAC, the replica amplifier, the ripple boost and its timers), and about 100 minutes went to 4 us power-ups: every ngspice analysis that needs an operating point repeats the power-up from zero, so linearity took six a run, stability sixteen (two AC analyses for each of its eight cases) and noise five. One power-up takes about 7300 Newton iterations, most of them in its first microsecond, so a shorter power-up saves little (2 us took as long as 4 us and read full scale 0.29 % low).
+
+| attempt | result |
+|---|---|
+| linearity takes its power-up inside each range's transient and reads code 0 once, since the range is gated off at code 0 | three power-ups a run in place of six, the same figures (dnl_hi 0.00249948 LSB, inl_lo 0.00321375 against 0.00321341 at typ), about 35 minutes less; kept |
+| power-ups in steps of 4 ns | fs lost mismatch sample 26 at typ ("trouble with node iref"); dropped |
+| KLU in place of Sparse | 6 % faster on fs; not kept |
+| a supply ramp in the power-up (optran's last argument, 1 us) | full scale 48 % low; dropped |
+| a relative tolerance of 1e-3 in fs | a quarter less time and full scale within 0.0002 %; not built into the static benches in this issue |
+
+The CPU time stays over 150 minutes and is listed in signoff/pending (ci_cpu) with the figure of the last clean-clone run.
