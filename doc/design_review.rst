@@ -235,7 +235,7 @@ The architecture was reviewed before any circuit was designed, by reviewers who 
    * - R7-5
      - A follower bias raised for the ripple moves VCG1 away from the replica's level by the change in the follower's VGS, so X no longer sits at VY before SENSE.
      - Moderate
-     - The followers run at the current density of the level shift in hb_bias, so their VGS cancels it.
+     - The followers keep a fixed current density (0.42 uA/um at L 0.6 um) against the 0.5 uA/um of the level shift XMS, whose larger VDS it offsets, so VCG1 lands on the replica's level whatever the follower current. hb_bias sets VCGF for that density.
      - enable bench (X against VY before SENSE, codes 1 and 8)
    * - R7-6
      - Sizing without MREF doubled reaches about 77 dB at code 63, not 80 dB; doubling it costs 126 uA more supply, about 630 uA at typ with the rest of the change.

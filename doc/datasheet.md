@@ -59,46 +59,47 @@ The corners of every table below are typ (tt, 1.20 V, 3.3 V, 27 C, typical passi
 
 ## Electrical characteristics
 
-Every figure comes from one clean-clone run of `.ci/run` on commit 7a9e97f (`signoff run signoff/hubeam.toml`, and `signoff run signoff/hb_core.toml` for the core alone). Min and max are taken over the four corners, and typ is the typ corner. The source "extracted" means the extracted hb_core (capacitance only) with hb_drv, hb_bias, hb_dac and hb_cgsw as schematics and estimated wire loads between the blocks. Every figure is untrimmed.
+Every figure comes from one clean-clone run of `.ci/run` on commit e82267f (`signoff run signoff/hubeam.toml`, and `signoff run signoff/hb_core.toml` for the core alone). Min and max are taken over the four corners, and typ is the typ corner. The source "extracted" means the extracted hb_core (capacitance only) with hb_drv, hb_bias, hb_dac and hb_cgsw as schematics and estimated wire loads between the blocks. Every figure is untrimmed.
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| full-scale error, low range | code 63, OUT 0.6 V, against 12.6 mA | -2.08 | +0.62 | +2.55 | ±4 | % | extracted |
-| full-scale error, high range | code 63, OUT 0.6 V, against 25.2 mA | -2.08 | +0.62 | +2.52 | ±4 | % | extracted |
-| full-scale move, high range | OUT 0.6 to 3.3 V, against OUT 3.3 V | 0.62 | 0.62 | 0.71 | 1 | % | extracted |
-| full-scale move, high range | OUT 0.4 to 3.3 V (stretch) | 1.01 | 1.29 | 2.46 | 1 | % | extracted |
-| lowest OUT within 1 % | high range, code 63, against the current at OUT 3.3 V | 0.38 | 0.41 | 0.50 | | V | extracted |
-| DNL, low range | all 64 codes, end-point line | 0.004 | 0.005 | 0.268 | 0.5 | LSB | extracted |
-| DNL, high range | all 64 codes, end-point line | 0.001 | 0.005 | 0.104 | 0.5 | LSB | extracted |
-| INL, low range | all 64 codes, end-point line | 0.004 | 0.016 | 0.272 | 1 | LSB | extracted |
-| INL, high range | all 64 codes, end-point line | 0.005 | 0.015 | 0.104 | 1 | LSB | extracted |
-| loop phase margin, low range | codes 1 and 63, OUT 0.6 and 3.3 V, worst | 78.5 | 80.2 | 83.8 | 50 min | deg | extracted |
-| loop phase margin, high range | codes 1 and 63, OUT 0.6 and 3.3 V, worst | 76.6 | 78.0 | 82.3 | 50 min | deg | extracted |
-| LED current rise, 10 to 90 % | LED model, codes 1, 8, 40 and 63, both ranges, worst | 88 | 88 | 155 | 200 | ns | extracted |
-| LED current fall, 90 to 10 % | as above | 101 | 119 | 147 | 200 | ns | extracted |
-| settling within 1 % after EN | as above | 543 | 543 | 731 | 1000 | ns | extracted |
-| LED current overshoot after EN | as above | 11.5 | 13.1 | 25.0 | 5 (plan) | % | extracted |
-| start-up settling | both supplies valid, EN high, code 63 high range, VDD or VLED last | 270 | 270 | 478 | 1000 | ns | extracted |
-| restart after a code-0 window | 20, 40 and 80 ns at code 0, EN high | 321 | 372 | 529 | 1000 | ns | extracted |
-| supply current, VDD and VLED | full scale, worst range, LED excluded | | 413 | | 650 | uA | extracted, typ only |
-| disabled current, VDD, VLED and OUT | EN low, OUT 3.6 V | | | 4.38 | 5 | uA | extracted, fast_hot only |
+| full-scale error, low range | code 63, OUT 0.6 V, against 12.6 mA | -1.31 | +0.89 | +2.24 | ±4 | % | extracted |
+| full-scale error, high range | code 63, OUT 0.6 V, against 25.2 mA | -1.31 | +0.89 | +2.21 | ±4 | % | extracted |
+| full-scale move, high range | OUT 0.6 to 3.3 V, against OUT 3.3 V | 0.41 | 0.49 | 0.58 | 1 | % | extracted |
+| full-scale move, high range | OUT 0.4 to 3.3 V (stretch) | 0.52 | 0.52 | 0.61 | 1 | % | extracted |
+| lowest OUT within 1 % | high range, code 63, against the current at OUT 3.3 V | 0.374 | 0.375 | 0.375 |  | V | extracted |
+| DNL, low range | all 64 codes, end-point line | 0.001 | 0.002 | 0.008 | 0.5 | LSB | extracted |
+| DNL, high range | all 64 codes, end-point line | 0.001 | 0.002 | 0.010 | 0.5 | LSB | extracted |
+| INL, low range | all 64 codes, end-point line | 0.001 | 0.003 | 0.029 | 1 | LSB | extracted |
+| INL, high range | all 64 codes, end-point line | 0.001 | 0.003 | 0.027 | 1 | LSB | extracted |
+| loop phase margin, low range | codes 1 and 63, OUT 0.6 and 3.3 V, worst | 56.9 | 56.9 | 63.1 | 50 min | deg | extracted |
+| loop phase margin, high range | codes 1 and 63, OUT 0.6 and 3.3 V, worst | 54.0 | 54.0 | 60.8 | 50 min | deg | extracted |
+| LED current rise, 10 to 90 % | LED model, codes 1, 8, 40 and 63, both ranges, worst | 46 | 58 | 71 | 200 | ns | extracted |
+| LED current fall, 90 to 10 % | as above | 104 | 120 | 148 | 200 | ns | extracted |
+| settling within 1 % after EN | as above | 625 | 749 | 840 | 1000 | ns | extracted |
+| LED current overshoot after EN | as above | 7.5 | 9.8 | 13.0 | 5 (project) | % | extracted |
+| LED current dip after first passing 90 % | as above | 35.0 | 45.0 | 45.0 | 5 (project) | % | extracted |
+| start-up settling | both supplies valid, EN high, code 63 high range, VDD or VLED last | 234 | 234 | 4200 | 1000 | ns | extracted |
+| restart after a code-0 window | 20, 40 and 80 ns at code 0, EN high | 414 | 414 | 456 | 1000 | ns | extracted |
+| supply current, VDD and VLED | full scale, worst range, LED excluded | | 606 | | 650 | uA | extracted, typ only |
+| disabled current, VDD, VLED and OUT | EN low, OUT 3.6 V | | | 4.36 | 5 | uA | extracted, fast_hot only |
 | sequence pulses out of bounds | hubeam_ctrl driving twelve pulses | 0 | 0 | 0 | 0 | | extracted |
-| core mirror ratio, high range | hb_core alone, 126 uA into R, OUT 0.6 V | +0.08 | +0.13 | +0.26 | ±4 | % | extracted core alone |
-| model full scale against the transistors, low range | code 63, OUT 0.6 V through 1 ohm | -0.016 | -0.005 | +0.003 | ±1 | % | model |
-| model full scale against the transistors, high range | as above | -0.012 | -0.005 | +0.003 | ±1 | % | model |
+| core mirror ratio, high range | hb_core alone, 252 uA into R, OUT 0.6 V | +0.050 | +0.065 | +0.121 | ±4 | % | extracted core alone |
+| model full scale against the transistors, low range | code 63, OUT 0.6 V through 1 ohm | +0.004 | +0.007 | +0.076 | ±1 | % | model |
+| model full scale against the transistors, high range | as above | +0.006 | +0.013 | +0.094 | ±1 | % | model |
 
 Mismatch, 30 fixed-seed samples at typ, every sample held to the limit:
 
 | parameter | least | worst | limit | unit | source |
 |---|---|---|---|---|---|
-| full-scale error, low range | -2.30 | +3.72 (sample 23) | ±6 | % | extracted |
-| full-scale error, high range | -2.42 | +3.58 (sample 6) | ±6 | % | extracted |
-| DNL, low range | 0.045 | 0.268 (sample 3) | 0.5 | LSB | extracted |
-| DNL, high range | 0.046 | 0.268 (sample 3) | 0.5 | LSB | extracted |
-| INL, low range | 0.098 | 0.804 (sample 25) | 1 | LSB | extracted |
-| INL, high range | 0.117 | 0.842 (sample 25) | 1 | LSB | extracted |
+| full-scale error, low range | -1.28 | +2.87 (sample 6) | ±6 | % | extracted |
+| full-scale error, high range | -1.14 | +2.64 (sample 6) | ±6 | % | extracted |
+| DNL, low range | 0.027 | 0.150 (sample 17) | 0.5 | LSB | extracted |
+| DNL, high range | 0.029 | 0.150 (sample 17) | 0.5 | LSB | extracted |
+| INL, low range | 0.023 | 0.456 (sample 4) | 1 | LSB | extracted |
+| INL, high range | 0.029 | 0.441 (sample 4) | 1 | LSB | extracted |
 
-The largest device voltages in the enable, disabled and startup benches are 1.43 V on lv devices (limit 1.45 V in transients), 3.58 V drain to source and 3.29 V gate to drain on hv devices (limits 3.6 and 3.3 V), all at fast_hot. The lowest-OUT row comes from benches/plot_datasheet.py on the compliance runs of the same CI run.
+The largest device voltages in the enable, disabled and startup benches are 1.44 V on lv devices (limit 1.45 V in transients), 3.58 V drain to source and 3.299 V gate to drain on hv devices (limits 3.6 and 3.3 V), all at fast_hot. The lowest-OUT row comes from benches/plot_datasheet.py on the compliance runs of the same CI run.
 
 ## Curves
 
@@ -143,7 +144,7 @@ The LED, its feed and the output must fit under VLED at full scale:
 
 VLED >= VF(LED at 25.2 mA) + 25.2 mA x R(feed) + OUT(min)
 
-OUT(min) is the lowest cathode voltage at which the high-range full scale stays within 1 % of its value at 3.3 V: 0.41 V at typ, 0.38 V at slow_cold, 0.50 V at slow_hot and 0.47 V at fast_hot (compliance runs of the same CI run, extracted). The accuracy rows hold at OUT 0.6 V, so take OUT(min) = 0.6 V where you rely on the full-scale figures above. The plot gives the least VLED against the LED's forward voltage at 25.2 mA for a 1 ohm feed. The bench LED model drops 1.8 V at 20 mA and 27 C, with 2 mV/K less when hot.
+OUT(min) is the lowest cathode voltage at which the high-range full scale stays within 1 % of its value at 3.3 V: 0.375 V at typ, slow_cold and slow_hot and 0.374 V at fast_hot (compliance runs of the same CI run, extracted). The accuracy rows hold at OUT 0.6 V, so take OUT(min) = 0.6 V where you rely on the full-scale figures above. The plot gives the least VLED against the LED's forward voltage at 25.2 mA for a 1 ohm feed. The bench LED model drops 1.8 V at 20 mA and 27 C, with 2 mV/K less when hot.
 
 ![least VLED against the LED forward voltage](datasheet_headroom.png)
 
