@@ -120,9 +120,20 @@ XSVM  nvs  BIASEN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ; opens the mirror 
 XPVM  okv  VBPD VDD  VDD sg13_lv_pmos w=6.4u l=2u ng=1 m=1 ; 4 uA, trips at 80 % of the stack current
 XUV   okv  BIASEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
-* both supplies good
+* VDD level detector
+* okh falls once a long hv NMOS gated by VDD sinks more than a 1 uA copy of the PMOS reference, at 0.9 to 1 V of VDD.
+* The boost reset latch in hb_cgsw pulls down through an hv NMOS on VMID and cannot flip below about 0.75 V at fast_hot, so the sequence must wait for this level. Without it the boost closed on an unreset gb with VDD last.
+XPOH  okh  VBPD VDD  VDD sg13_lv_pmos w=1.6u l=2u ng=1 m=1  ; 1 uA
+XNOH  okh  VDD  noh  VSS sg13_hv_nmos w=0.5u l=3u ng=1 m=1
+XSOH  noh  BIASEN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XUOH  okh  BIASEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XCOH  okh  VSS  cap_cmim w=5u l=5u m=1                     ; 37 fF, BIASEN's edge kicked okh through XUOH to 1.48 V
+
+* all supplies good
 XPO2  oks  okb  VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XPO3  SUPPLYOK okv oks VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XPO4  okt  okh  oks VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XPO3  SUPPLYOK okv okt VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XNO2  SUPPLYOK okb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XNO3  SUPPLYOK okv VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XNO4  SUPPLYOK okh VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .ends
