@@ -426,3 +426,9 @@ The clean-clone CI run on commit e82267f took 1932 s on 8 cores and 230.8 minute
 | a relative tolerance of 1e-3 in fs | a quarter less time and full scale within 0.0002 %; not built into the static benches in this issue |
 
 The CPU time stays over 150 minutes and is listed in signoff/pending (ci_cpu) with the figure of the last clean-clone run.
+
+## Start-up with VDD last at fast_hot
+
+The clean-clone CI run on commit e82267f failed the startup row at fast_hot: with VDD ramping last, the LED current ended at 40.9 mA and never settled. SUPPLYOK rose at about 0.67 V of VDD, and CASON, SENSE and the ripple boost followed within 0.4 us, with VDD at 0.72 V when the boost closed. The boost's reset latch in hb_cgsw never flipped to reset, because its pull-down is an hv NMOS gated by VMID, which follows VDD here, and it cannot beat the latch's pull-up below about 0.75 V at ff (0.80 V at tt, 0.85 V at ss). The follower gate gb was therefore never reset to VCGF, the loop closed with gb 0.88 V low and X at 17 mV, and the AC-coupled loop held that X while XRG pulled gb back over microseconds. At typ the same happened more mildly (gb 0.12 V low at the end of the run).
+
+SUPPLYOK now also waits for a VDD level detector in hb_bias: a 1 uA copy of the PMOS reference (XPOH) against a long hv NMOS gated by VDD (XNOH, 0.5 by 3 um), whose output is a third input of the SUPPLYOK NOR. It trips at 0.91 V at fast_hot, 0.96 V at typ and 1.00 V at the slow corners, 74 mV below the 1.08 V minimum at slow_cold (no mismatch sample was run on it). The branch is off while the bias is off. BIASEN's edge kicked its output to 1.48 V through the gate capacitance, over the lv limit, so it carries 37 fF. The startup bench now settles in 227 ns at fast_hot (25.757 mA), 215 ns at typ, 346 ns at slow_cold and 300 ns at slow_hot (development runs on the extracted core), and the supply bench reads 1.2 uA more at typ.
