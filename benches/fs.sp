@@ -30,6 +30,9 @@ set num_threads=1
 * Each range's operating point comes from a 4 us power-up in steps of at most 2 ns, because
 * Newton, gmin stepping and source stepping do not find the enabled circuit's. The IREF node
 * carries about 20 pF of gates and takes 3 us from zero, so 2 us left full scale 2 % low at slow_hot.
+* The relative tolerance is 1e-3, as in the linearity bench. At 1e-4 the power-up stopped at
+* IREF in mismatch sample 28, and 1e-3 reads full scale within 0.0004 % in a quarter less time.
+option reltol=1e-3
 optran 0 0 0 2n 4u 0
 op
 let ilo = -i(Vout)
