@@ -31,38 +31,38 @@ Hubeam is a 6-bit current DAC that sinks up to 25.2 mA from the cathode of a PPG
 
 ## Results
 
-Every figure below is untrimmed. The output core (hb_core) is simulated from its extracted layout (capacitance only, parallel devices merged), and hb_drv, hb_bias, hb_dac and hb_cgsw from their schematics with estimated loads on the wires between blocks; this is the source "extracted core, schematic blocks". signoff's own table (build/signoff/hubeam/spec/table.md) says "met on the schematic" for these rows, because four of the five blocks have no layout. The figures come from `signoff run signoff/hubeam.toml` inside `.ci/run` on a clean clone of commit CI_COMMIT. The worst figure is taken over the four corners (typ, slow_cold, slow_hot, fast_hot), or over the 30 fixed-seed mismatch samples at typ for the rows that end in _mismatch, and the range is that of every corner or sample. The rows come from the specification, and the device-stress, hb_drv, restart, enable_peak, enable_dip, noise and ripple rows are the project's own.
+Every figure below is untrimmed. The output core (hb_core) is simulated from its extracted layout (capacitance only, parallel devices merged), and hb_drv, hb_bias, hb_dac and hb_cgsw from their schematics with estimated loads on the wires between blocks; this is the source "extracted core, schematic blocks". signoff's own table (build/signoff/hubeam/spec/table.md) says "met on the schematic" for these rows, because four of the five blocks have no layout. The figures come from `signoff run signoff/hubeam.toml` inside `.ci/run` on a clean clone of commit 919023d. The worst figure is taken over the four corners (typ, slow_cold, slow_hot, fast_hot), or over the 30 fixed-seed mismatch samples at typ for the rows that end in _mismatch, and the range is that of every corner or sample. The rows come from the specification, and the device-stress, hb_drv, restart, enable_peak, enable_dip, noise and ripple rows are the project's own.
 
 | row | limit | worst | at | range | unit | source | status |
 |---|---|---|---|---|---|---|---|
 | fs_lo | -4 to 4 | 2.24 | fast_hot | -1.31 to 2.24 | % | extracted core, schematic blocks | met |
 | fs_hi | -4 to 4 | 2.21 | fast_hot | -1.31 to 2.21 | % | extracted core, schematic blocks | met |
-| fs_lo_mismatch | -6 to 6 | 2.87 | typ sample 6 | -1.28 to 2.87 | % | extracted core, schematic blocks | met |
-| fs_hi_mismatch | -6 to 6 | 2.64 | typ sample 6 | -1.14 to 2.64 | % | extracted core, schematic blocks | met |
+| fs_lo_mismatch | -6 to 6 | 2.76 | typ sample 27 | -0.719 to 2.76 | % | extracted core, schematic blocks | met |
+| fs_hi_mismatch | -6 to 6 | 2.72 | typ sample 27 | -0.623 to 2.72 | % | extracted core, schematic blocks | met |
 | compliance_hi | <= 1 | 0.575 | slow_cold | 0.411 to 0.575 | % | extracted core, schematic blocks | met |
 | compliance_0v4 | <= 1 | 0.613 | fast_hot | 0.524 to 0.613 | % | extracted core, schematic blocks | met |
-| dnl_lo | <= 0.5 | 0.00818 | fast_hot | 0.000763 to 0.00818 | LSB | extracted core, schematic blocks | met |
+| dnl_lo | <= 0.5 | 0.0082 | fast_hot | 0.000768 to 0.0082 | LSB | extracted core, schematic blocks | met |
 | dnl_hi | <= 0.5 | 0.0104 | fast_hot | 0.000715 to 0.0104 | LSB | extracted core, schematic blocks | met |
-| inl_lo | <= 1 | 0.0286 | fast_hot | 0.00123 to 0.0286 | LSB | extracted core, schematic blocks | met |
-| inl_hi | <= 1 | 0.027 | fast_hot | 0.0013 to 0.027 | LSB | extracted core, schematic blocks | met |
-| dnl_lo_mismatch | <= 0.5 | 0.150 | typ sample 17 | 0.0266 to 0.150 | LSB | extracted core, schematic blocks | met |
-| dnl_hi_mismatch | <= 0.5 | 0.150 | typ sample 17 | 0.0292 to 0.150 | LSB | extracted core, schematic blocks | met |
-| inl_lo_mismatch | <= 1 | 0.456 | typ sample 4 | 0.0234 to 0.456 | LSB | extracted core, schematic blocks | met |
-| inl_hi_mismatch | <= 1 | 0.441 | typ sample 4 | 0.0295 to 0.441 | LSB | extracted core, schematic blocks | met |
+| inl_lo | <= 1 | 0.0299 | fast_hot | 0.00123 to 0.0299 | LSB | extracted core, schematic blocks | met |
+| inl_hi | <= 1 | 0.0277 | fast_hot | 0.0013 to 0.0277 | LSB | extracted core, schematic blocks | met |
+| dnl_lo_mismatch | <= 0.5 | 0.238 | typ sample 6 | 0.0289 to 0.238 | LSB | extracted core, schematic blocks | met |
+| dnl_hi_mismatch | <= 0.5 | 0.238 | typ sample 6 | 0.0292 to 0.238 | LSB | extracted core, schematic blocks | met |
+| inl_lo_mismatch | <= 1 | 0.303 | typ sample 23 | 0.0335 to 0.303 | LSB | extracted core, schematic blocks | met |
+| inl_hi_mismatch | <= 1 | 0.302 | typ sample 23 | 0.032 to 0.302 | LSB | extracted core, schematic blocks | met |
 | pm_lo | >= 50 | 56.9 | typ | 56.9 to 63.1 | deg | extracted core, schematic blocks | met |
 | pm_hi | >= 50 | 54.0 | typ | 54.0 to 60.8 | deg | extracted core, schematic blocks | met |
 | rise | <= 200 | 70.6 | slow_hot | 46.0 to 70.6 | ns | extracted core, schematic blocks | met |
 | fall | <= 200 | 148 | slow_hot | 104 to 148 | ns | extracted core, schematic blocks | met |
-| settle | <= 1000 | 840 | slow_cold | 625 to 840 | ns | extracted core, schematic blocks | met |
+| settle | <= 1000 | 841 | slow_cold | 626 to 841 | ns | extracted core, schematic blocks | met |
 | rise_100ns | <= 100 | 70.6 | slow_hot | 46.0 to 70.6 | ns | extracted core, schematic blocks | met |
 | fall_100ns | <= 100 | 148 | slow_hot | 104 to 148 | ns | extracted core, schematic blocks | missed (stretch) |
-| iq | <= 650 | 606 | typ | 606 | uA | extracted core, schematic blocks | met |
+| iq | <= 650 | 608 | typ | 608 | uA | extracted core, schematic blocks | met |
 | ioff | <= 5 | 4.36 | fast_hot | 4.36 | uA | extracted core, schematic blocks | met |
-| startup | <= 1000 | 4200 | fast_hot | 234 to 4200 | ns | extracted core, schematic blocks | MISSED |
+| startup | <= 1000 | 346 | slow_cold | 215 to 346 | ns | extracted core, schematic blocks | met |
 | function_typ | <= 0 | 0 | typ | 0 |  | extracted core, schematic blocks | met |
 | function | <= 0 | 0 | typ | 0 |  | extracted core, schematic blocks | met |
-| model_lo | -1 to 1 | 0.0759 | fast_hot | 0.00422 to 0.0759 | % | model and extracted core | met |
-| model_hi | -1 to 1 | 0.0938 | fast_hot | 0.00596 to 0.0938 | % | model and extracted core | met |
+| model_lo | -1 to 1 | 0.0756 | fast_hot | 0.00421 to 0.0756 | % | model and extracted core | met |
+| model_hi | -1 to 1 | 0.0938 | fast_hot | 0.00603 to 0.0938 | % | model and extracted core | met |
 | logic_bench | <= 0 | 0 | typ | 0 |  | RTL in Icarus | met |
 | logic_reset | <= 0 | 0 | typ | 0 |  | RTL in Icarus | met |
 | flow_routed | <= 0 | 0 | typ | 0 |  | routed hubeam_ctrl | met |
@@ -76,14 +76,14 @@ Every figure below is untrimmed. The output core (hb_core) is simulated from its
 | disabled_hv_vds | <= 3.6 | 3.58 | fast_hot | 3.34 to 3.58 | V | extracted core, schematic blocks | met |
 | disabled_hv_vgs | <= 3.3 | 1.32 | fast_hot | 1.08 to 1.32 | V | extracted core, schematic blocks | met |
 | disabled_hv_vgd | <= 3.3 | 3.30 | fast_hot | 2.93 to 3.30 | V | extracted core, schematic blocks | met |
-| startup_lv | <= 1.45 | 1.43 | fast_hot | 1.09 to 1.43 | V | extracted core, schematic blocks | met |
-| startup_hv_vds | <= 3.6 | 3.44 | fast_hot | 2.51 to 3.44 | V | extracted core, schematic blocks | met |
+| startup_lv | <= 1.45 | 1.43 | fast_hot | 1.15 to 1.43 | V | extracted core, schematic blocks | met |
+| startup_hv_vds | <= 3.6 | 3.36 | fast_hot | 2.50 to 3.36 | V | extracted core, schematic blocks | met |
 | startup_hv_vgs | <= 3.3 | 2.62 | slow_cold | 2.26 to 2.62 | V | extracted core, schematic blocks | met |
 | startup_hv_vgd | <= 3.3 | 3.07 | fast_hot | 2.42 to 3.07 | V | extracted core, schematic blocks | met |
 | drv_outputs | <= 0 | 0 | typ | 0 |  | schematic (hb_drv) | met |
 | drv_lv | <= 1.45 | 1.37 | fast_hot | 1.16 to 1.37 | V | schematic (hb_drv) | met |
-| enable_peak | <= 5 | 13.0 | fast_hot | 7.54 to 13.0 | % | extracted core, schematic blocks | missed, in signoff/pending |
-| enable_dip | <= 5 | 45.0 | typ | 35.0 to 45.0 | % | extracted core, schematic blocks | MISSED |
+| enable_peak | <= 5 | 12.7 | slow_cold | 7.54 to 12.7 | % | extracted core, schematic blocks | missed, in signoff/pending |
+| enable_dip | <= 5 | 45.0 | typ | 34.5 to 45.0 | % | extracted core, schematic blocks | missed, in signoff/pending |
 | noise_fs | >= 80 | 80.8 | slow_cold | 80.8 to 81.1 | dB | extracted core, schematic blocks | met |
 | noise_c1 | >= 68 | 69.5 | slow_cold | 69.5 to 70.2 | dB | extracted core, schematic blocks | met |
 | ripple | <= 0.05 | 0.029 | slow_hot | 0.00998 to 0.029 | % | extracted core, schematic blocks | met |
@@ -93,7 +93,7 @@ Every figure below is untrimmed. The output core (hb_core) is simulated from its
 
 The plot shows the sequence bench at typ, drawn by benches/plot_sequence.py from the typ run of the same CI run: hubeam_ctrl, inside the transistor simulation through d_cosim, serves twelve requests 3 us apart through codes 63, 1, 31, 32 and 0 in both ranges, then a request that rises 0.2 us after the one before it falls and is held until the 26-clock off window ends. The datasheet (doc/datasheet.md) has the curves and the per-corner figures.
 
-The project also holds its own rows on device stress in the enable, disabled and startup benches (lv 1.45 V, hv VDS 3.6 V, hv VGS and VGD 3.3 V), on hb_drv's outputs, on the restart after a short code-0 window, on the light's noise and VLED ripple, and on the enable overshoot and dip, each with a goal. The noise rows hold the setting's current over its rms noise from 0.1 to 10 Hz to at least 80 dB at code 63 and 68 dB at code 1 (high range), and the ripple row the LED current's peak to peak with 100 mV on VLED at 100 kHz, 1 MHz and 2 MHz to 0.05 % of the setting. Every project row is met except enable_peak and enable_dip. The LED current overshoots its final value by up to 13.0 % (code 8, high range, fast_hot) and dips by up to 45.0 % at SENSE (code 1, high range, typ) against 5 % each, and both stand in signoff/pending with their figures and the attempts recorded in doc/design_notes.md (Enable overshoot, Dip at SENSE). The stretch row fall_100ns is missed and gates nothing. The three planted faults of hubeam.toml are caught: the DAC's MSB weight by fs_lo, bit 1's swapped switch drives at the top level by model_hi, and a held request loaded from the shadow register at the window's end by logic_bench.
+The project also holds its own rows on device stress in the enable, disabled and startup benches (lv 1.45 V, hv VDS 3.6 V, hv VGS and VGD 3.3 V), on hb_drv's outputs, on the restart after a short code-0 window, on the light's noise and VLED ripple, and on the enable overshoot and dip, each with a goal. The noise rows hold the setting's current over its rms noise from 0.1 to 10 Hz to at least 80 dB at code 63 and 68 dB at code 1 (high range), and the ripple row the LED current's peak to peak with 100 mV on VLED at 100 kHz, 1 MHz and 2 MHz to 0.05 % of the setting. Every project row is met except enable_peak and enable_dip. The LED current overshoots its final value by up to 12.7 % (code 1, high range, slow_cold) and dips by up to 45.0 % at SENSE (code 1, high range, typ) against 5 % each, and both stand in signoff/pending with their figures and the attempts recorded in doc/design_notes.md (Enable overshoot, Dip at SENSE). The stretch row fall_100ns is missed and gates nothing. The three planted faults of hubeam.toml are caught: the DAC's MSB weight by fs_lo, bit 1's swapped switch drives at the top level by model_hi, and a held request loaded from the shadow register at the window's end by logic_bench.
 
 ## Control logic and model
 
@@ -117,7 +117,7 @@ You need ngspice, Icarus Verilog (13, whose libvvp ngspice's d_cosim loads), Pyt
     make extract    # hb_core's extraction with parallel devices merged, which the whole-circuit benches simulate
     make crossings  # each block's shortest bench at five crossings of the corners, outside CI, into doc/crossings.md
 
-CI runs `.ci/run`, which installs what is missing, runs `make test`, draws the sequence plot and the datasheet's curves from the runs it has just made (build/sequence.png, build/datasheet/) and prints signoff/pending. On a clean clone with 8 cores and an empty HOME, `.ci/run` took CI_WALL on commit CI_COMMIT, of which the whole-circuit spec check took CI_SPEC, and it printed a CPU time of CI_CPU (user plus sys), against the 150 minutes that a 2-core machine allows within CI's 120 minutes and the 30-minute aim; both misses are listed in signoff/pending. The crossings (doc/crossings.md, from `make crossings` on commit 82dc4c7, whose circuit is the one signed off here) miss 7 figures, each listed there and in signoff/pending.
+CI runs `.ci/run`, which installs what is missing, runs `make test`, draws the sequence plot and the datasheet's curves from the runs it has just made (build/sequence.png, build/datasheet/) and prints signoff/pending. On a clean clone with 8 cores and an empty HOME, `.ci/run` took 2020 s on commit 919023d, with `make crossings` running beside it, and printed a CPU time of 221.8 minutes (user plus sys); the run on commit 19de5f8, alone on the machine, took 1577 s and 183.6 minutes. Both are over the 150 minutes that a 2-core machine allows within CI's 120 minutes and the 30-minute aim; both misses are listed in signoff/pending. The crossings (doc/crossings.md, from `make crossings` on commit 919023d, the commit of that CI run) miss 8 figures, each listed there and in signoff/pending.
 
 ## Files
 

@@ -59,7 +59,7 @@ The corners of every table below are typ (tt, 1.20 V, 3.3 V, 27 C, typical passi
 
 ## Electrical characteristics
 
-Every figure comes from one clean-clone run of `.ci/run` on commit e82267f (`signoff run signoff/hubeam.toml`, and `signoff run signoff/hb_core.toml` for the core alone). Min and max are taken over the four corners, and typ is the typ corner. The source "extracted" means the extracted hb_core (capacitance only) with hb_drv, hb_bias, hb_dac and hb_cgsw as schematics and estimated wire loads between the blocks. Every figure is untrimmed.
+Every figure comes from one clean-clone run of `.ci/run` on commit 919023d (`signoff run signoff/hubeam.toml`, and `signoff run signoff/hb_core.toml` for the core alone). Min and max are taken over the four corners, and typ is the typ corner. The source "extracted" means the extracted hb_core (capacitance only) with hb_drv, hb_bias, hb_dac and hb_cgsw as schematics and estimated wire loads between the blocks. Every figure is untrimmed.
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
@@ -70,34 +70,34 @@ Every figure comes from one clean-clone run of `.ci/run` on commit e82267f (`sig
 | lowest OUT within 1 % | high range, code 63, against the current at OUT 3.3 V | 0.374 | 0.375 | 0.375 |  | V | extracted |
 | DNL, low range | all 64 codes, end-point line | 0.001 | 0.002 | 0.008 | 0.5 | LSB | extracted |
 | DNL, high range | all 64 codes, end-point line | 0.001 | 0.002 | 0.010 | 0.5 | LSB | extracted |
-| INL, low range | all 64 codes, end-point line | 0.001 | 0.003 | 0.029 | 1 | LSB | extracted |
-| INL, high range | all 64 codes, end-point line | 0.001 | 0.003 | 0.027 | 1 | LSB | extracted |
+| INL, low range | all 64 codes, end-point line | 0.001 | 0.003 | 0.030 | 1 | LSB | extracted |
+| INL, high range | all 64 codes, end-point line | 0.001 | 0.004 | 0.028 | 1 | LSB | extracted |
 | loop phase margin, low range | codes 1 and 63, OUT 0.6 and 3.3 V, worst | 56.9 | 56.9 | 63.1 | 50 min | deg | extracted |
 | loop phase margin, high range | codes 1 and 63, OUT 0.6 and 3.3 V, worst | 54.0 | 54.0 | 60.8 | 50 min | deg | extracted |
 | LED current rise, 10 to 90 % | LED model, codes 1, 8, 40 and 63, both ranges, worst | 46 | 58 | 71 | 200 | ns | extracted |
 | LED current fall, 90 to 10 % | as above | 104 | 120 | 148 | 200 | ns | extracted |
-| settling within 1 % after EN | as above | 625 | 749 | 840 | 1000 | ns | extracted |
-| LED current overshoot after EN | as above | 7.5 | 9.8 | 13.0 | 5 (project) | % | extracted |
-| LED current dip after first passing 90 % | as above | 35.0 | 45.0 | 45.0 | 5 (project) | % | extracted |
-| start-up settling | both supplies valid, EN high, code 63 high range, VDD or VLED last | 234 | 234 | 4200 | 1000 | ns | extracted |
+| settling within 1 % after EN | as above | 626 | 750 | 841 | 1000 | ns | extracted |
+| LED current overshoot after EN | as above | 7.5 | 9.8 | 12.7 | 5 (project) | % | extracted |
+| LED current dip after first passing 90 % | as above | 34.5 | 45.0 | 45.0 | 5 (project) | % | extracted |
+| start-up settling | both supplies valid, EN high, code 63 high range, VDD or VLED last | 215 | 215 | 346 | 1000 | ns | extracted |
 | restart after a code-0 window | 20, 40 and 80 ns at code 0, EN high | 414 | 414 | 456 | 1000 | ns | extracted |
-| supply current, VDD and VLED | full scale, worst range, LED excluded | | 606 | | 650 | uA | extracted, typ only |
+| supply current, VDD and VLED | full scale, worst range, LED excluded | | 608 | | 650 | uA | extracted, typ only |
 | disabled current, VDD, VLED and OUT | EN low, OUT 3.6 V | | | 4.36 | 5 | uA | extracted, fast_hot only |
 | sequence pulses out of bounds | hubeam_ctrl driving twelve pulses | 0 | 0 | 0 | 0 | | extracted |
 | core mirror ratio, high range | hb_core alone, 252 uA into R, OUT 0.6 V | +0.050 | +0.065 | +0.121 | ±4 | % | extracted core alone |
-| model full scale against the transistors, low range | code 63, OUT 0.6 V through 1 ohm | +0.004 | +0.007 | +0.076 | ±1 | % | model |
+| model full scale against the transistors, low range | code 63, OUT 0.6 V through 1 ohm | +0.004 | +0.006 | +0.076 | ±1 | % | model |
 | model full scale against the transistors, high range | as above | +0.006 | +0.013 | +0.094 | ±1 | % | model |
 
 Mismatch, 30 fixed-seed samples at typ, every sample held to the limit:
 
 | parameter | least | worst | limit | unit | source |
 |---|---|---|---|---|---|
-| full-scale error, low range | -1.28 | +2.87 (sample 6) | ±6 | % | extracted |
-| full-scale error, high range | -1.14 | +2.64 (sample 6) | ±6 | % | extracted |
-| DNL, low range | 0.027 | 0.150 (sample 17) | 0.5 | LSB | extracted |
-| DNL, high range | 0.029 | 0.150 (sample 17) | 0.5 | LSB | extracted |
-| INL, low range | 0.023 | 0.456 (sample 4) | 1 | LSB | extracted |
-| INL, high range | 0.029 | 0.441 (sample 4) | 1 | LSB | extracted |
+| full-scale error, low range | -0.72 | +2.76 (sample 27) | ±6 | % | extracted |
+| full-scale error, high range | -0.62 | +2.72 (sample 27) | ±6 | % | extracted |
+| DNL, low range | 0.029 | 0.238 (sample 6) | 0.5 | LSB | extracted |
+| DNL, high range | 0.029 | 0.238 (sample 6) | 0.5 | LSB | extracted |
+| INL, low range | 0.034 | 0.303 (sample 23) | 1 | LSB | extracted |
+| INL, high range | 0.032 | 0.302 (sample 23) | 1 | LSB | extracted |
 
 The largest device voltages in the enable, disabled and startup benches are 1.44 V on lv devices (limit 1.45 V in transients), 3.58 V drain to source and 3.299 V gate to drain on hv devices (limits 3.6 and 3.3 V), all at fast_hot. The lowest-OUT row comes from benches/plot_datasheet.py on the compliance runs of the same CI run.
 
@@ -189,9 +189,9 @@ The defaults are the typical corner, from a run of the model bench at typ on the
 
 These items stand in signoff/pending with their figures, except the stretch rows, which gate nothing:
 
-- The LED current overshoots its final value after EN by 7.5 to 13.0 % (worst at code 8, high range, fast_hot) and dips by 35 to 45 % at SENSE (worst at code 1, high range, typ), against the 5 % each that the project holds. The dip comes from the end of the amplifier's slew boost at SENSE. The attempts are recorded in the design notes (Enable overshoot, Dip at SENSE). The settling row (1 % within 1 us) is met at every corner.
+- The LED current overshoots its final value after EN by 7.5 to 12.7 % (worst at code 1, high range, slow_cold) and dips by 35 to 45 % at SENSE (worst at code 1, high range, typ), against the 5 % each that the project holds. The dip comes from the end of the amplifier's slew boost at SENSE. The attempts are recorded in the design notes (Enable overshoot, Dip at SENSE). The settling row (1 % within 1 us) is met at every corner.
 - The stretch row fall_100ns is missed (148 ns at slow_hot).
-- The block benches miss 7 figures at crossings of the corners outside CI (doc/crossings.md, four items in signoff/pending). An off cascode sees 3.302 V gate to drain at ff, 85 C, VDD 1.08 V, VLED 2.7 V and bcs passives with OUT at 3.6 V, against the project's 3.3 V (3.299 V with wcs passives). The others are cascode-gate timing at that crossing and VY figures that leave their planned range. The whole-circuit rows at the four CI corners are met.
+- The block benches miss 8 figures at crossings of the corners outside CI (doc/crossings.md, four items in signoff/pending). An off cascode sees 3.301 V gate to drain at ff, 85 C, VDD 1.08 V, VLED 2.7 V and bcs passives with OUT at 3.6 V, against the project's 3.3 V (3.299 V with wcs passives). The others are cascode-gate timing at that crossing, VCG 1.07 % short of its final value at SENSE at ss, -40 C with bcs passives, and VY figures that leave their planned range. The whole-circuit rows at the four CI corners are met.
 - The flow's DRC of hubeam_ctrl does not run the kit's density rules.
 - A whole CI run takes longer than the 30-minute aim and more CPU time than the 150 minutes that a 2-core machine allows.
 

@@ -423,9 +423,9 @@ The clean-clone CI run on commit e82267f took 1932 s on 8 cores and 230.8 minute
 | power-ups in steps of 4 ns | fs lost mismatch sample 26 at typ ("trouble with node iref"); dropped |
 | KLU in place of Sparse | 6 % faster on fs; not kept |
 | a supply ramp in the power-up (optran's last argument, 1 us) | full scale 48 % low; dropped |
-| a relative tolerance of 1e-3 in fs | a quarter less time and full scale within 0.0002 %; not built into the static benches in this issue |
+| a relative tolerance of 1e-3 in fs, as in linearity | a quarter less time and full scale within 0.002 % at the four corners; kept, because at 1e-4 the power-up also stopped at IREF in mismatch sample 28 of the CI run on commit 19de5f8, which 1e-3 (and steps of 1.5 or 3 ns, or trapezoidal integration) finish; all 34 runs of fs finish at 1e-3 |
 
-The CPU time stays over 150 minutes and is listed in signoff/pending (ci_cpu) with the figure of the last clean-clone run.
+The clean-clone run on commit 19de5f8, with three power-ups a linearity run, used 183.6 minutes of CPU in 1577 s. The CPU time stays over 150 minutes and is listed in signoff/pending (ci_cpu) with the figure of the last clean-clone run.
 
 ## Start-up with VDD last at fast_hot
 
