@@ -232,7 +232,7 @@ The stock flow's synthesis ran ABC with a delay target of 0, because it reads th
 CI used 334 minutes of CPU on commit 65ffa01, which a machine with 2 cores cannot finish within 120 minutes. Most of it went to benches that wait out transients for static figures, and to step bursts that cost more than they saved. Every row, corner, code and sample is kept; the benches now reach the same figures in fewer time points.
 
 - fs reads each range from an operating point that ngspice finds by a 4 us power-up in steps of at most 2 ns (`optran`, see Power-ups for the operating point), in place of a 6.4 us transient through two enable sequences. The before and after figures below were taken with a 2 us power-up in 10 ns steps, which the larger DAC of a later commit no longer allowed.
-- linearity starts each range from such an operating point at code 63 and steps the code down to 1 with EN high, 400 ns a code, with the step allowed to grow to 50 ns. Code 0 comes from an operating point with every code pin low. No timer switches during the steps, so the bench runs at a relative tolerance of 1e-3, which read the currents of every code within 0.01 % of 1e-4 in a third of the time. A dwell of 300 ns left codes 52 to 58 up to 0.016 % short, and of 200 ns up to 0.14 %, so the dwell stays at 400 ns. Each code is read at the end of its step rather than as a 50 ns mean, because the step there is often 50 ns long and ngspice's mean needs two points.
+- linearity starts each range from such an operating point at code 63, which the range's transient finds by its own power-up, and steps the code down to 1 with EN high, 400 ns a code, with the step allowed to grow to 50 ns. Code 0 comes once from an operating point with every code pin low, because hb_drv gates the range off at code 0. No timer switches during the steps, so the bench runs at a relative tolerance of 1e-3, which read the currents of every code within 0.01 % of 1e-4 in a third of the time. A dwell of 300 ns left codes 52 to 58 up to 0.016 % short, and of 200 ns up to 0.14 %, so the dwell stays at 400 ns. Each code is read at the end of its step rather than as a 50 ns mean, because the step there is often 50 ns long and ngspice's mean needs two points.
 - A DC sweep of the code would have been cheaper still, but ngspice's Newton does not follow the enabled circuit from one code to the next: a sweep through a behavioural code source needed gmin stepping at every point and stopped at code 57, and operating points from a `.nodeset` of the code-63 solution converged at codes 63 and 62 only.
 - The enable and sequence benches hold the step to 2.5 ns throughout. Their step bursts (a pulse corner every 2.5 ns for 0.8 us after each enable and 0.35 us after each turn-off) made ngspice cut the step after every corner, and held 95 % of the enable bench's 21954 time points. Without them the sequence bench stopped at typ 90 ns after a turn-off, at the LED diode, just as the bias hold timer handed the gates to PARK, so a burst of 150 ns stays at each turn-off. The sequence's requests are now 1.2 us long and 0.8 us apart (1.5 and 1.5 us before), which still reads each pulse 1 us after EN and its off state from 300 ns after EN falls.
 - The stability bench finds each of its eight operating points by the same power-up as fs in place of a transient through the enable sequence; 10 ns steps stopped at slow_cold at code 63 in the high range.
