@@ -89,6 +89,8 @@ Every figure below is untrimmed. The output core (hb_core) is simulated from its
 | ripple | <= 0.05 | 0.029 | slow_hot | 0.00998 to 0.029 | % | extracted core, schematic blocks | met |
 | restart | <= 1000 | 456 | slow_cold | 414 to 456 | ns | extracted core, schematic blocks | met |
 
+The startup row holds for the startup bench's own ramps, with VDD ramped over 10 us or VLED over 2 us and IREF flowing first. The datasheet says what a supply that rises faster does.
+
 ![LED current and EN through the sequence bench at typ](doc/sequence.png)
 
 The plot shows the sequence bench at typ, drawn by benches/plot_sequence.py from the typ run of the same CI run: hubeam_ctrl, inside the transistor simulation through d_cosim, serves twelve requests 3 us apart through codes 63, 1, 31, 32 and 0 in both ranges, then a request that rises 0.2 us after the one before it falls and is held until the 26-clock off window ends. The datasheet (doc/datasheet.md) has the curves and the per-corner figures.

@@ -42,7 +42,7 @@ The output is a feedback-tail mirror. A binary-weighted PMOS DAC sets 4 to 252 u
 | D5..D0 | digital | input | VDD logic | code, D5 is the MSB; code 0 turns the output off as EN low does |
 | OUT | analog | output | 0.4 to 3.6 V | LED cathode |
 
-Keep the code and RNG stable while EN is high. hubeam_ctrl guarantees this. A code or range change while enabled does not overstress any device, and the output settles again within 1 us.
+Keep the code and RNG stable while EN is high. hubeam_ctrl guarantees this. A code or range change while enabled does not overstress any device, but the output can take longer than 1 us to settle again (failing at fast_hot), so change the code and range only while EN is low.
 
 ## Operating conditions
 
@@ -79,7 +79,7 @@ Every figure comes from one clean-clone run of `.ci/run` on commit 919023d (`sig
 | settling within 1 % after EN | as above | 626 | 750 | 841 | 1000 | ns | extracted |
 | LED current overshoot after EN | as above | 7.5 | 9.8 | 12.7 | 5 (project) | % | extracted |
 | LED current dip after first passing 90 % | as above | 34.5 | 45.0 | 45.0 | 5 (project) | % | extracted |
-| start-up settling | both supplies valid, EN high, code 63 high range, VDD or VLED last | 215 | 215 | 346 | 1000 | ns | extracted |
+| start-up settling | both supplies valid, EN high, code 63 high range, VDD or VLED last, VDD ramped over 10 us or VLED over 2 us, IREF flowing first | 215 | 215 | 346 | 1000 | ns | extracted |
 | restart after a code-0 window | 20, 40 and 80 ns at code 0, EN high | 414 | 414 | 456 | 1000 | ns | extracted |
 | supply current, VDD and VLED | full scale, worst range, LED excluded | | 608 | | 650 | uA | extracted, typ only |
 | disabled current, VDD, VLED and OUT | EN low, OUT 3.6 V | | | 4.36 | 5 | uA | extracted, fast_hot only |
@@ -87,6 +87,8 @@ Every figure comes from one clean-clone run of `.ci/run` on commit 919023d (`sig
 | core mirror ratio, high range | hb_core alone, 252 uA into R, OUT 0.6 V | +0.050 | +0.065 | +0.121 | ±4 | % | extracted core alone |
 | model full scale against the transistors, low range | code 63, OUT 0.6 V through 1 ohm | +0.004 | +0.006 | +0.076 | ±1 | % | model |
 | model full scale against the transistors, high range | as above | +0.006 | +0.013 | +0.094 | ±1 | % | model |
+
+With a supply that rises in 100 ns, the LED current takes longer than 1 us after both supplies are valid to settle within 1 % at fast_hot (failing the start-up row's 1000 ns), and longer still if IREF rises with VDD.
 
 Mismatch, 30 fixed-seed samples at typ, every sample held to the limit:
 
