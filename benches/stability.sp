@@ -53,10 +53,13 @@ foreach code 1 63
       alterparam vo=$vout
       reset
 
-      * Find the DC solution by a 4 us power-up from zero, in steps of at most 2 ns. Newton,
-      * gmin stepping and source stepping do not find it, the IREF node takes 3 us from zero,
-      * and reset clears this setting.
-      optran 0 0 0 2n 4u 0
+      * Find the DC solution by a 4 us power-up in steps of at most 1.5 ns. Newton, gmin
+      * stepping and source stepping do not find it, the IREF node takes 3 us from zero, and
+      * reset clears this setting. The power-up starts where the failed Newton attempt stopped,
+      * so whether it finishes depends on the step: with XRZ at 6 um, 2 ns stopped at typ,
+      * 3 ns at slow_cold and 4 ns at ff and -40 C, while 1.5 ns finished every case at
+      * the seven corners of hubeam.toml and hubeam_cold.toml.
+      optran 0 0 0 1.5n 4u 0
 
       * voltage injection
       alter @Vinj[acmag] = 1

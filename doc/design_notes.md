@@ -432,3 +432,25 @@ The clean-clone run on commit 19de5f8, with three power-ups a linearity run, use
 The clean-clone CI run on commit e82267f failed the startup row at fast_hot: with VDD ramping last, the LED current ended at 40.9 mA and never settled. SUPPLYOK rose at about 0.67 V of VDD, and CASON, SENSE and the ripple boost followed within 0.4 us, with VDD at 0.72 V when the boost closed. The boost's reset latch in hb_cgsw never flipped to reset, because its pull-down is an hv NMOS gated by VMID, which follows VDD here, and it cannot beat the latch's pull-up below about 0.75 V at ff (0.80 V at tt, 0.85 V at ss). The follower gate gb was therefore never reset to VCGF, the loop closed with gb 0.88 V low and X at 17 mV, and the AC-coupled loop held that X while XRG pulled gb back over microseconds. At typ the same happened more mildly (gb 0.12 V low at the end of the run).
 
 SUPPLYOK now also waits for a VDD level detector in hb_bias: a 1 uA copy of the PMOS reference (XPOH) against a long hv NMOS gated by VDD (XNOH, 0.5 by 3 um), whose output is a third input of the SUPPLYOK NOR. It trips at 0.91 V at fast_hot, 0.96 V at typ and 1.00 V at the slow corners, 74 mV below the 1.08 V minimum at slow_cold (no mismatch sample was run on it). The branch is off while the bias is off. BIASEN's edge kicked its output to 1.48 V through the gate capacitance, over the lv limit, so it carries 37 fF. The startup bench now settles in 227 ns at fast_hot (25.757 mA), 215 ns at typ, 346 ns at slow_cold and 300 ns at slow_hot (development runs on the extracted core), and the supply bench reads 1.2 uA more at typ.
+
+## Phase margin with fast devices at -40 C
+
+The stability bench ran only at the four CI corners, none of which has typical or fast devices at -40 C. There the input pair and MREF, both in weak inversion, have their most gm, so the code-1 crossover rises to about 8.5 MHz (5.8 MHz at typ), and the zero that XRZ (4 um, about 2.1 kohm) makes with the Miller capacitor lay too far above it. `signoff run signoff/hubeam_cold.toml` on commit 78f56b6 read pm_hi 45.0 deg at fast_cold (ff, -40 C, 1.32 V, 3.6 V, bcs passives), 45.1 deg at fast_cold_low (1.08 V, 2.7 V) and 49.8 deg at typ_cold (tt, -40 C, 1.08 V, 3.6 V), and pm_lo 48.7 deg, against 50, always at code 1.
+
+XRZ was lengthened in steps, each drawn into the extracted core's netlist and run through the stability bench at code 1 and code 63 in the high range with OUT at 3.3 V (development runs, degrees):
+
+| XRZ | fast_cold, code 1 | fast_cold, code 63 | slow_cold, code 1 | typ, code 1 |
+|---|---|---|---|---|
+| 4 um | 45.0 | 58.0 | 54.2 | 54.0 |
+| 5 um | 51.0 | 62.8 | 59.2 | 59.9 |
+| 6 um | 55.4 | 61.4 | 60.9 | 64.8 |
+| 7 um | 58.3 | 50.9 | 59.9 | not run |
+| 8 um | 59.5 | 37.7 | 57.0 | 70.6 |
+
+Above 6 um the code-63 crossover at fast_cold climbs to 26 to 30 MHz, where XRZ and the capacitance of o1 add a pole, so the full-scale margin falls faster than the code-1 margin gains. XRZ is now 6 um (about 3.2 kohm), redrawn in layout/hb_core.py within the same row, and the core's area is unchanged. The enable bench moved little with it (typ, slow_cold and slow_hot: settle 750, 841 and 756 ns, dip 45.7, 47.4 and 43.2 %, development runs on the extracted core).
+
+## Stability power-ups after the XRZ change
+
+With XRZ at 6 um, the stability bench's power-up in 2 ns steps stopped at typ for code 63 in the high range with OUT at 3.3 V ("Transient op failed, timestep too small", every node NaN, "trouble with node iref"), while the same case finished at the three cold corners. ngspice's power-up without a supply ramp does not start from zero: it takes the node voltages and device states where the failed Newton attempt before it stopped, so whether it finishes depends on the step and on small changes of the circuit. Over the seven corners of hubeam.toml and hubeam_cold.toml (development runs, all eight cases each), 4 ns steps stopped at fast_cold and 3 ns steps at slow_cold, in the same case, and 1.5 ns steps finished all 56 power-ups with the same margins to 0.01 deg. The bench now steps at 1.5 ns, which costs about a fifth more time than 2 ns.
+
+Three other ways were tried and dropped. Skipping the Newton attempt (optran's first argument), so that the power-up starts from zero, took about three times as long and stopped at fast_hot. Repeating a stopped power-up with another step from a reset circuit reached every figure, but signoff fails a run whose log holds ngspice's error for the stopped power-up. A transient power-up with `uic` followed by the AC analysis solved the first analysis of a case by Newton from the transient's end point, but the AC solution overwrites that point, so the second analysis of the case needs its own power-up and nothing is saved.
