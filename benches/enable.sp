@@ -14,9 +14,10 @@ Vled vled 0 {vled}
 Vbat bat 0 {vled}
 Xled bat out led_ppg
 
-* The step may grow to 20 ns. The pin file's bursts hold it near 2.5 ns through every enable
-* sequence and turn-off, where the timers inside hb_cgsw switch and the edges are measured.
-.tran 0.5n {tstop} 0 2.5n
+* Hold the step to 2 ns. At 2.5 ns the fast_hot run stopped at the LED diode 45 ns after the
+* last EN rise, with every node smooth up to that point. The pin file's bursts hold the step
+* near 2.5 ns through every turn-off, where the timers inside hb_cgsw switch.
+.tran 0.5n {tstop} 0 2n
 
 .control
 set num_threads=1

@@ -454,3 +454,7 @@ Above 6 um the code-63 crossover at fast_cold climbs to 26 to 30 MHz, where XRZ 
 With XRZ at 6 um, the stability bench's power-up in 2 ns steps stopped at typ for code 63 in the high range with OUT at 3.3 V ("Transient op failed, timestep too small", every node NaN, "trouble with node iref"), while the same case finished at the three cold corners. ngspice's power-up without a supply ramp does not start from zero: it takes the node voltages and device states where the failed Newton attempt before it stopped, so whether it finishes depends on the step and on small changes of the circuit. Over the seven corners of hubeam.toml and hubeam_cold.toml (development runs, all eight cases each), 4 ns steps stopped at fast_cold and 3 ns steps at slow_cold, in the same case, and 1.5 ns steps finished all 56 power-ups with the same margins to 0.01 deg. The bench now steps at 1.5 ns, which costs about a fifth more time than 2 ns.
 
 Three other ways were tried and dropped. Skipping the Newton attempt (optran's first argument), so that the power-up starts from zero, took about three times as long and stopped at fast_hot. Repeating a stopped power-up with another step from a reset circuit reached every figure, but signoff fails a run whose log holds ngspice's error for the stopped power-up. A transient power-up with `uic` followed by the AC analysis solved the first analysis of a case by Newton from the transient's end point, but the AC solution overwrites that point, so the second analysis of the case needs its own power-up and nothing is saved.
+
+## Enable bench stopped at the LED at fast_hot
+
+The first clean-clone CI run with XRZ at 6 um (commit f0e7c14) lost the enable bench at fast_hot: the transient stopped 45 ns after the eighth EN rise (code 63, high range) with "trouble with xled:dled_ppg-instance d.xled.d1", while OUT, the LED current and every node of the circuit were smooth up to the last accepted point. As in LED model and the step control, the stop depends on the step sequence, not on the circuit at the diode. With the step held to 2 ns in place of 2.5 ns the bench ran to its end at all four corners, with the same figures within 0.1 ns and 0.1 % at typ (development runs on the extracted core), for about 200 s a corner.
