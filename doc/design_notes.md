@@ -457,4 +457,4 @@ Three other ways were tried and dropped. Skipping the Newton attempt (optran's f
 
 ## Enable bench stopped at the LED at fast_hot
 
-The first clean-clone CI run with XRZ at 6 um (commit f0e7c14) lost the enable bench at fast_hot: the transient stopped 45 ns after the eighth EN rise (code 63, high range) with "trouble with xled:dled_ppg-instance d.xled.d1", while OUT, the LED current and every node of the circuit were smooth up to the last accepted point. As in LED model and the step control, the stop depends on the step sequence, not on the circuit at the diode. With the step held to 2 ns in place of 2.5 ns the bench ran to its end at all four corners, with the same figures within 0.1 ns and 0.1 % at typ (development runs on the extracted core), for about 200 s a corner.
+The first clean-clone CI run with XRZ at 6 um (commit f0e7c14) lost the enable bench at fast_hot: the transient stopped 45 ns after the eighth EN rise (code 63, high range) with "trouble with xled:dled_ppg-instance d.xled.d1", while OUT, the LED current and every node of the circuit were smooth up to the last accepted point. As in LED model and the step control, the stop depends on the step sequence, not on the circuit at the diode. With the step held to 2 ns in place of 2.5 ns the bench ran to its end at all four corners, with the same edge and settling times within 0.2 ns and the same peak and dip within 0.03 % at typ (development runs on the extracted core), for about 200 s a corner.
