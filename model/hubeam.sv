@@ -25,10 +25,10 @@ module hubeam #(
   parameter real KNEE_ORDER = 8.5,        // sharpness of the drop-out knee
 
   // enable edges
-  parameter real T_ON = 330.2,            // EN high to the start of the rise, ns
-  parameter real TAU_RISE = 13.61,        // rise time constant, ns
-  parameter real TAIL = 0.01689,          // share of the settling tail
-  parameter real TAU_TAIL = 189.1,        // tail time constant, ns
+  parameter real T_ON = 330.9,            // EN high to the start of the rise, ns
+  parameter real TAU_RISE = 13.60,        // rise time constant, ns
+  parameter real TAIL = 0.01677,          // share of the settling tail
+  parameter real TAU_TAIL = 189.7,        // tail time constant, ns
   parameter real T_OFF = 1.582,            // EN low to the start of the fall, ns
   parameter real TAU_FALL = 1.536,        // fall time constant, ns
 

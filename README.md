@@ -31,38 +31,38 @@ Hubeam is a 6-bit current DAC that sinks up to 25.2 mA from the cathode of a PPG
 
 ## Results
 
-Every figure below is untrimmed. The output core (hb_core) is simulated from its extracted layout (capacitance only, parallel devices merged), and hb_drv, hb_bias, hb_dac and hb_cgsw from their schematics with estimated loads on the wires between blocks; this is the source "extracted core, schematic blocks". signoff's own table (build/signoff/hubeam/spec/table.md) says "met on the schematic" for these rows, because four of the five blocks have no layout. The figures come from `signoff run signoff/hubeam.toml` inside `.ci/run` on a clean clone of commit 919023d. The worst figure is taken over the four corners (typ, slow_cold, slow_hot, fast_hot), or over the 30 fixed-seed mismatch samples at typ for the rows that end in _mismatch, and the range is that of every corner or sample. The rows come from the specification, and the device-stress, hb_drv, restart, enable_peak, enable_dip, noise and ripple rows are the project's own.
+Every figure below is untrimmed. The output core (hb_core) is simulated from its extracted layout (capacitance only, parallel devices merged), and hb_drv, hb_bias, hb_dac and hb_cgsw from their schematics with estimated loads on the wires between blocks; this is the source "extracted core, schematic blocks". signoff's own table (build/signoff/hubeam/spec/table.md) says "met on the schematic" for these rows, because four of the five blocks have no layout. The figures come from `signoff run signoff/hubeam.toml` inside `.ci/run` on a clean clone of commit 5311e8b. The worst figure is taken over the four corners (typ, slow_cold, slow_hot, fast_hot), or over the 30 fixed-seed mismatch samples at typ for the rows that end in _mismatch, and the range is that of every corner or sample. The rows come from the specification, and the device-stress, hb_drv, restart, enable_peak, enable_dip, noise and ripple rows are the project's own.
 
 | row | limit | worst | at | range | unit | source | status |
 |---|---|---|---|---|---|---|---|
 | fs_lo | -4 to 4 | 2.24 | fast_hot | -1.31 to 2.24 | % | extracted core, schematic blocks | met |
 | fs_hi | -4 to 4 | 2.21 | fast_hot | -1.31 to 2.21 | % | extracted core, schematic blocks | met |
-| fs_lo_mismatch | -6 to 6 | 2.76 | typ sample 27 | -0.719 to 2.76 | % | extracted core, schematic blocks | met |
-| fs_hi_mismatch | -6 to 6 | 2.72 | typ sample 27 | -0.623 to 2.72 | % | extracted core, schematic blocks | met |
-| compliance_hi | <= 1 | 0.575 | slow_cold | 0.411 to 0.575 | % | extracted core, schematic blocks | met |
-| compliance_0v4 | <= 1 | 0.613 | fast_hot | 0.524 to 0.613 | % | extracted core, schematic blocks | met |
-| dnl_lo | <= 0.5 | 0.0082 | fast_hot | 0.000768 to 0.0082 | LSB | extracted core, schematic blocks | met |
-| dnl_hi | <= 0.5 | 0.0104 | fast_hot | 0.000715 to 0.0104 | LSB | extracted core, schematic blocks | met |
-| inl_lo | <= 1 | 0.0299 | fast_hot | 0.00123 to 0.0299 | LSB | extracted core, schematic blocks | met |
-| inl_hi | <= 1 | 0.0277 | fast_hot | 0.0013 to 0.0277 | LSB | extracted core, schematic blocks | met |
-| dnl_lo_mismatch | <= 0.5 | 0.238 | typ sample 6 | 0.0289 to 0.238 | LSB | extracted core, schematic blocks | met |
+| fs_lo_mismatch | -6 to 6 | 2.77 | typ sample 27 | -0.719 to 2.77 | % | extracted core, schematic blocks | met |
+| fs_hi_mismatch | -6 to 6 | 2.71 | typ sample 27 | -0.623 to 2.71 | % | extracted core, schematic blocks | met |
+| compliance_hi | <= 1 | 0.575 | slow_cold | 0.410 to 0.575 | % | extracted core, schematic blocks | met |
+| compliance_0v4 | <= 1 | 0.611 | fast_hot | 0.523 to 0.611 | % | extracted core, schematic blocks | met |
+| dnl_lo | <= 0.5 | 0.0109 | fast_hot | 0.000407 to 0.0109 | LSB | extracted core, schematic blocks | met |
+| dnl_hi | <= 0.5 | 0.00689 | fast_hot | 0.000331 to 0.00689 | LSB | extracted core, schematic blocks | met |
+| inl_lo | <= 1 | 0.0266 | fast_hot | 0.00114 to 0.0266 | LSB | extracted core, schematic blocks | met |
+| inl_hi | <= 1 | 0.0247 | fast_hot | 0.00116 to 0.0247 | LSB | extracted core, schematic blocks | met |
+| dnl_lo_mismatch | <= 0.5 | 0.239 | typ sample 6 | 0.0289 to 0.239 | LSB | extracted core, schematic blocks | met |
 | dnl_hi_mismatch | <= 0.5 | 0.238 | typ sample 6 | 0.0292 to 0.238 | LSB | extracted core, schematic blocks | met |
 | inl_lo_mismatch | <= 1 | 0.303 | typ sample 23 | 0.0335 to 0.303 | LSB | extracted core, schematic blocks | met |
-| inl_hi_mismatch | <= 1 | 0.302 | typ sample 23 | 0.032 to 0.302 | LSB | extracted core, schematic blocks | met |
-| pm_lo | >= 50 | 56.9 | typ | 56.9 to 63.1 | deg | extracted core, schematic blocks | met |
-| pm_hi | >= 50 | 54.0 | typ | 54.0 to 60.8 | deg | extracted core, schematic blocks | met |
-| rise | <= 200 | 70.6 | slow_hot | 46.0 to 70.6 | ns | extracted core, schematic blocks | met |
+| inl_hi_mismatch | <= 1 | 0.301 | typ sample 23 | 0.0319 to 0.301 | LSB | extracted core, schematic blocks | met |
+| pm_lo | >= 50 | 65.4 | slow_cold | 65.4 to 74.2 | deg | extracted core, schematic blocks | met |
+| pm_hi | >= 50 | 60.9 | slow_cold | 60.9 to 71.5 | deg | extracted core, schematic blocks | met |
+| rise | <= 200 | 70.3 | slow_hot | 46.0 to 70.3 | ns | extracted core, schematic blocks | met |
 | fall | <= 200 | 148 | slow_hot | 104 to 148 | ns | extracted core, schematic blocks | met |
-| settle | <= 1000 | 841 | slow_cold | 626 to 841 | ns | extracted core, schematic blocks | met |
-| rise_100ns | <= 100 | 70.6 | slow_hot | 46.0 to 70.6 | ns | extracted core, schematic blocks | met |
+| settle | <= 1000 | 841 | slow_cold | 622 to 841 | ns | extracted core, schematic blocks | met |
+| rise_100ns | <= 100 | 70.3 | slow_hot | 46.0 to 70.3 | ns | extracted core, schematic blocks | met |
 | fall_100ns | <= 100 | 148 | slow_hot | 104 to 148 | ns | extracted core, schematic blocks | missed (stretch) |
 | iq | <= 650 | 608 | typ | 608 | uA | extracted core, schematic blocks | met |
 | ioff | <= 5 | 4.36 | fast_hot | 4.36 | uA | extracted core, schematic blocks | met |
-| startup | <= 1000 | 346 | slow_cold | 215 to 346 | ns | extracted core, schematic blocks | met |
+| startup | <= 1000 | 345 | slow_cold | 215 to 345 | ns | extracted core, schematic blocks | met |
 | function_typ | <= 0 | 0 | typ | 0 |  | extracted core, schematic blocks | met |
 | function | <= 0 | 0 | typ | 0 |  | extracted core, schematic blocks | met |
-| model_lo | -1 to 1 | 0.0756 | fast_hot | 0.00421 to 0.0756 | % | model and extracted core | met |
-| model_hi | -1 to 1 | 0.0938 | fast_hot | 0.00603 to 0.0938 | % | model and extracted core | met |
+| model_lo | -1 to 1 | 0.0762 | fast_hot | 0.00421 to 0.0762 | % | model and extracted core | met |
+| model_hi | -1 to 1 | 0.0945 | fast_hot | 0.00604 to 0.0945 | % | model and extracted core | met |
 | logic_bench | <= 0 | 0 | typ | 0 |  | RTL in Icarus | met |
 | logic_reset | <= 0 | 0 | typ | 0 |  | RTL in Icarus | met |
 | flow_routed | <= 0 | 0 | typ | 0 |  | routed hubeam_ctrl | met |
@@ -82,24 +82,26 @@ Every figure below is untrimmed. The output core (hb_core) is simulated from its
 | startup_hv_vgd | <= 3.3 | 3.07 | fast_hot | 2.42 to 3.07 | V | extracted core, schematic blocks | met |
 | drv_outputs | <= 0 | 0 | typ | 0 |  | schematic (hb_drv) | met |
 | drv_lv | <= 1.45 | 1.37 | fast_hot | 1.16 to 1.37 | V | schematic (hb_drv) | met |
-| enable_peak | <= 5 | 12.7 | slow_cold | 7.54 to 12.7 | % | extracted core, schematic blocks | missed, in signoff/pending |
-| enable_dip | <= 5 | 45.0 | typ | 34.5 to 45.0 | % | extracted core, schematic blocks | missed, in signoff/pending |
+| enable_peak | <= 5 | 11.9 | slow_cold | 6.88 to 11.9 | % | extracted core, schematic blocks | missed, in signoff/pending |
+| enable_dip | <= 5 | 47.5 | slow_cold | 37.7 to 47.5 | % | extracted core, schematic blocks | missed, in signoff/pending |
 | noise_fs | >= 80 | 80.8 | slow_cold | 80.8 to 81.1 | dB | extracted core, schematic blocks | met |
 | noise_c1 | >= 68 | 69.5 | slow_cold | 69.5 to 70.2 | dB | extracted core, schematic blocks | met |
-| ripple | <= 0.05 | 0.029 | slow_hot | 0.00998 to 0.029 | % | extracted core, schematic blocks | met |
-| restart | <= 1000 | 456 | slow_cold | 414 to 456 | ns | extracted core, schematic blocks | met |
+| ripple | <= 0.05 | 0.0277 | slow_hot | 0.0102 to 0.0277 | % | extracted core, schematic blocks | met |
+| restart | <= 1000 | 437 | fast_hot | 369 to 437 | ns | extracted core, schematic blocks | met |
 
 The startup row holds for the startup bench's own ramps, with VDD ramped over 10 us or VLED over 2 us and IREF flowing first. The datasheet says what a supply that rises faster does.
+
+The phase-margin rows also bind at crossings that the four corners leave out, so signoff/hubeam_cold.toml runs the stability bench on the same extracted core at fast_cold (ff, 1.32 V, 3.6 V, -40 C, bcs passives), fast_cold_low (ff, 1.08 V, 2.7 V, -40 C, bcs) and typ_cold (tt, 1.08 V, 3.6 V, -40 C, typical passives). In the same CI run it read pm_lo 59.7 to 63.5 deg (worst at fast_cold_low) and pm_hi 55.4 to 59.3 deg (worst at fast_cold, code 1, OUT 3.3 V), against 50.
 
 ![LED current and EN through the sequence bench at typ](doc/sequence.png)
 
 The plot shows the sequence bench at typ, drawn by benches/plot_sequence.py from the typ run of the same CI run: hubeam_ctrl, inside the transistor simulation through d_cosim, serves twelve requests 3 us apart through codes 63, 1, 31, 32 and 0 in both ranges, then a request that rises 0.2 us after the one before it falls and is held until the 26-clock off window ends. The datasheet (doc/datasheet.md) has the curves and the per-corner figures.
 
-The project also holds its own rows on device stress in the enable, disabled and startup benches (lv 1.45 V, hv VDS 3.6 V, hv VGS and VGD 3.3 V), on hb_drv's outputs, on the restart after a short code-0 window, on the light's noise and VLED ripple, and on the enable overshoot and dip, each with a goal. The noise rows hold the setting's current over its rms noise from 0.1 to 10 Hz to at least 80 dB at code 63 and 68 dB at code 1 (high range), and the ripple row the LED current's peak to peak with 100 mV on VLED at 100 kHz, 1 MHz and 2 MHz to 0.05 % of the setting. Every project row is met except enable_peak and enable_dip. The LED current overshoots its final value by up to 12.7 % (code 1, high range, slow_cold) and dips by up to 45.0 % at SENSE (code 1, high range, typ) against 5 % each, and both stand in signoff/pending with their figures and the attempts recorded in doc/design_notes.md (Enable overshoot, Dip at SENSE). The stretch row fall_100ns is missed and gates nothing. The three planted faults of hubeam.toml are caught: the DAC's MSB weight by fs_lo, bit 1's swapped switch drives at the top level by model_hi, and a held request loaded from the shadow register at the window's end by logic_bench.
+The project also holds its own rows on device stress in the enable, disabled and startup benches (lv 1.45 V, hv VDS 3.6 V, hv VGS and VGD 3.3 V), on hb_drv's outputs, on the restart after a short code-0 window, on the light's noise and VLED ripple, and on the enable overshoot and dip, each with a goal. The noise rows hold the setting's current over its rms noise from 0.1 to 10 Hz to at least 80 dB at code 63 and 68 dB at code 1 (high range), and the ripple row the LED current's peak to peak with 100 mV on VLED at 100 kHz, 1 MHz and 2 MHz to 0.05 % of the setting. Every project row is met except enable_peak and enable_dip. The LED current overshoots its final value by up to 11.9 % (code 8, high range, slow_cold) and dips by up to 47.5 % at SENSE (code 1, high range, slow_cold) against 5 % each, and both stand in signoff/pending with their figures and the attempts recorded in doc/design_notes.md (Enable overshoot, Dip at SENSE). The stretch row fall_100ns is missed and gates nothing. The three planted faults of hubeam.toml are caught: the DAC's MSB weight by fs_lo, bit 1's swapped switch drives at the top level by model_hi, and a held request loaded from the shadow register at the window's end by logic_bench.
 
 ## Control logic and model
 
-hubeam_ctrl (rtl/hubeam_ctrl.sv) loads code and range from a shadow register when a slot request rises, raises EN one clock later, drops it on the first clock with the request low, and then holds EN low and the code frozen for 26 clocks at 50 MHz, with a request that rises in that window held until it ends. Its Icarus testbench around the real-number model (model/hubeam.sv) counts 0 failed checks and its reset test 0 unknown outputs. The stock OpenROAD flow routes it with 0 violations, and OpenSTA on the routed block gives 13.3 ns of setup slack and 0.147 ns of hold slack, the worst of the slow and fast Liberty with a 5 % derate (flow/flow.py). The flow's DRC runs the kit's deck without its density rules, which a 135 by 135 um block can't meet alone. signoff/pending lists that. The model bench fits the model's parameters at each corner from block simulations and compares its full scale with the whole transistor circuit: within +0.004 to +0.094 % in both ranges at the four corners, against ±1 %. The model's default parameters are its typical fit from a run of the model bench at typ on commit 82dc4c7's circuit.
+hubeam_ctrl (rtl/hubeam_ctrl.sv) loads code and range from a shadow register when a slot request rises, raises EN one clock later, drops it on the first clock with the request low, and then holds EN low and the code frozen for 26 clocks at 50 MHz, with a request that rises in that window held until it ends. Its Icarus testbench around the real-number model (model/hubeam.sv) counts 0 failed checks and its reset test 0 unknown outputs. The stock OpenROAD flow routes it with 0 violations, and OpenSTA on the routed block gives 13.3 ns of setup slack and 0.147 ns of hold slack, the worst of the slow and fast Liberty with a 5 % derate (flow/flow.py). The flow's DRC runs the kit's deck without its density rules, which a 135 by 135 um block can't meet alone. signoff/pending lists that. The model bench fits the model's parameters at each corner from block simulations and compares its full scale with the whole transistor circuit: within +0.004 to +0.094 % in both ranges at the four corners, against ±1 %. The model's default parameters are its typical fit from the model bench's typ run in the same CI run.
 
 ## Layout
 
@@ -119,7 +121,7 @@ You need ngspice, Icarus Verilog (13, whose libvvp ngspice's d_cosim loads), Pyt
     make extract    # hb_core's extraction with parallel devices merged, which the whole-circuit benches simulate
     make crossings  # each block's shortest bench at five crossings of the corners, outside CI, into doc/crossings.md
 
-CI runs `.ci/run`, which installs what is missing, runs `make test`, draws the sequence plot and the datasheet's curves from the runs it has just made (build/sequence.png, build/datasheet/) and prints signoff/pending. On a clean clone with 8 cores and an empty HOME, `.ci/run` took 2020 s on commit 919023d, with `make crossings` running beside it, and printed a CPU time of 221.8 minutes (user plus sys); the run on commit 19de5f8, alone on the machine, took 1577 s and 183.6 minutes. Both are over the 150 minutes that a 2-core machine allows within CI's 120 minutes and the 30-minute aim; both misses are listed in signoff/pending. The crossings (doc/crossings.md, from `make crossings` on commit 919023d, the commit of that CI run) miss 8 figures, each listed there and in signoff/pending.
+CI runs `.ci/run`, which installs what is missing, runs `make test`, draws the sequence plot and the datasheet's curves from the runs it has just made (build/sequence.png, build/datasheet/) and prints signoff/pending. On a clean clone with 8 cores and an empty HOME, alone on the machine, `.ci/run` took 1788 s on commit 5311e8b and printed a CPU time of 183.0 minutes (user plus sys). That is over the 150 minutes that a 2-core machine allows within CI's 120 minutes, and over the 30-minute aim; both misses are listed in signoff/pending. The crossings (doc/crossings.md, from `make crossings` on commit 919023d, before XRZ was lengthened, and not run again since) miss 8 figures, each listed there and in signoff/pending.
 
 ## Files
 
@@ -131,6 +133,6 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, draws the s
 | flow/ | the script, configuration and constraints that take hubeam_ctrl through the stock OpenROAD flow |
 | layout/ | the klayout.db script that draws hb_core, its picture script, and the merge of the extraction's parallel devices |
 | benches/ | ngspice decks, one for each row, the LED model, the pin stimulus generator, the scripts that compute figures from the decks' output, the model bench (benches/model.py and benches/model/), the logic bench (benches/logic.py and benches/logic/), the plot scripts, and benches/blocks/ with each block's own decks and the crossing configuration |
-| signoff/ | the two configurations (hubeam, the whole circuit; hb_core, the drawn core alone), their locked limits and the pending list |
+| signoff/ | the three configurations (hubeam, the whole circuit; hubeam_cold, its phase margin at the cold crossings; hb_core, the drawn core alone), their locked limits and the pending list |
 | tests/ | tests of the figure, merge, model, logic, flow and stimulus scripts, their cases, and the planted faults |
 | doc/ | datasheet, design review, design notes, crossings, plots |

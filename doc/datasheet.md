@@ -55,11 +55,11 @@ Keep the code and RNG stable while EN is high. hubeam_ctrl guarantees this. A co
 | OUT, full scale within 1 % of its value at 3.3 V | see LED headroom | | 3.3 | V |
 | OUT while disabled | 0 | | 3.6 | V |
 
-The corners of every table below are typ (tt, 1.20 V, 3.3 V, 27 C, typical passives), slow_cold (ss, 1.08 V, 2.7 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 2.7 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 3.6 V, 85 C, bcs). Mismatch figures are the worst of 30 fixed-seed samples at typ.
+The corners of every table below are typ (tt, 1.20 V, 3.3 V, 27 C, typical passives), slow_cold (ss, 1.08 V, 2.7 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 2.7 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 3.6 V, 85 C, bcs). The phase margin is also held at three cold crossings: fast_cold (ff, 1.32 V, 3.6 V, -40 C, bcs), fast_cold_low (ff, 1.08 V, 2.7 V, -40 C, bcs) and typ_cold (tt, 1.08 V, 3.6 V, -40 C, typical passives). Mismatch figures are the worst of 30 fixed-seed samples at typ.
 
 ## Electrical characteristics
 
-Every figure comes from one clean-clone run of `.ci/run` on commit 919023d (`signoff run signoff/hubeam.toml`, and `signoff run signoff/hb_core.toml` for the core alone). Min and max are taken over the four corners, and typ is the typ corner. The source "extracted" means the extracted hb_core (capacitance only) with hb_drv, hb_bias, hb_dac and hb_cgsw as schematics and estimated wire loads between the blocks. Every figure is untrimmed.
+Every figure comes from one clean-clone run of `.ci/run` on commit 5311e8b (`signoff run signoff/hubeam.toml`, `signoff run signoff/hubeam_cold.toml` for the phase margin at the cold crossings, and `signoff run signoff/hb_core.toml` for the core alone). Min and max are taken over the four corners, and typ is the typ corner. The source "extracted" means the extracted hb_core (capacitance only) with hb_drv, hb_bias, hb_dac and hb_cgsw as schematics and estimated wire loads between the blocks. Every figure is untrimmed.
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
@@ -68,24 +68,26 @@ Every figure comes from one clean-clone run of `.ci/run` on commit 919023d (`sig
 | full-scale move, high range | OUT 0.6 to 3.3 V, against OUT 3.3 V | 0.41 | 0.49 | 0.58 | 1 | % | extracted |
 | full-scale move, high range | OUT 0.4 to 3.3 V (stretch) | 0.52 | 0.52 | 0.61 | 1 | % | extracted |
 | lowest OUT within 1 % | high range, code 63, against the current at OUT 3.3 V | 0.374 | 0.375 | 0.375 |  | V | extracted |
-| DNL, low range | all 64 codes, end-point line | 0.001 | 0.002 | 0.008 | 0.5 | LSB | extracted |
-| DNL, high range | all 64 codes, end-point line | 0.001 | 0.002 | 0.010 | 0.5 | LSB | extracted |
-| INL, low range | all 64 codes, end-point line | 0.001 | 0.003 | 0.030 | 1 | LSB | extracted |
-| INL, high range | all 64 codes, end-point line | 0.001 | 0.004 | 0.028 | 1 | LSB | extracted |
-| loop phase margin, low range | codes 1 and 63, OUT 0.6 and 3.3 V, worst | 56.9 | 56.9 | 63.1 | 50 min | deg | extracted |
-| loop phase margin, high range | codes 1 and 63, OUT 0.6 and 3.3 V, worst | 54.0 | 54.0 | 60.8 | 50 min | deg | extracted |
-| LED current rise, 10 to 90 % | LED model, codes 1, 8, 40 and 63, both ranges, worst | 46 | 58 | 71 | 200 | ns | extracted |
+| DNL, low range | all 64 codes, end-point line | 0.0004 | 0.0004 | 0.011 | 0.5 | LSB | extracted |
+| DNL, high range | all 64 codes, end-point line | 0.0003 | 0.0003 | 0.007 | 0.5 | LSB | extracted |
+| INL, low range | all 64 codes, end-point line | 0.001 | 0.003 | 0.027 | 1 | LSB | extracted |
+| INL, high range | all 64 codes, end-point line | 0.001 | 0.003 | 0.025 | 1 | LSB | extracted |
+| loop phase margin, low range | codes 1 and 63, OUT 0.6 and 3.3 V, worst | 65.4 | 68.0 | 74.2 | 50 min | deg | extracted |
+| loop phase margin, high range | codes 1 and 63, OUT 0.6 and 3.3 V, worst | 60.9 | 64.8 | 71.5 | 50 min | deg | extracted |
+| loop phase margin at the cold crossings, low range | as above, at fast_cold, fast_cold_low and typ_cold | 59.7 | | 63.5 | 50 min | deg | extracted |
+| loop phase margin at the cold crossings, high range | as above | 55.4 | | 59.3 | 50 min | deg | extracted |
+| LED current rise, 10 to 90 % | LED model, codes 1, 8, 40 and 63, both ranges, worst | 46 | 58 | 70 | 200 | ns | extracted |
 | LED current fall, 90 to 10 % | as above | 104 | 120 | 148 | 200 | ns | extracted |
-| settling within 1 % after EN | as above | 626 | 750 | 841 | 1000 | ns | extracted |
-| LED current overshoot after EN | as above | 7.5 | 9.8 | 12.7 | 5 (project) | % | extracted |
-| LED current dip after first passing 90 % | as above | 34.5 | 45.0 | 45.0 | 5 (project) | % | extracted |
-| start-up settling | both supplies valid, EN high, code 63 high range, VDD or VLED last, VDD ramped over 10 us or VLED over 2 us, IREF flowing first | 215 | 215 | 346 | 1000 | ns | extracted |
-| restart after a code-0 window | 20, 40 and 80 ns at code 0, EN high | 414 | 414 | 456 | 1000 | ns | extracted |
+| settling within 1 % after EN | as above | 622 | 750 | 841 | 1000 | ns | extracted |
+| LED current overshoot after EN | as above | 6.9 | 10.1 | 11.9 | 5 (project) | % | extracted |
+| LED current dip after first passing 90 % | as above | 37.7 | 45.7 | 47.5 | 5 (project) | % | extracted |
+| start-up settling | both supplies valid, EN high, code 63 high range, VDD or VLED last, VDD ramped over 10 us or VLED over 2 us, IREF flowing first | 215 | 215 | 345 | 1000 | ns | extracted |
+| restart after a code-0 window | 20, 40 and 80 ns at code 0, EN high | 369 | 369 | 437 | 1000 | ns | extracted |
 | supply current, VDD and VLED | full scale, worst range, LED excluded | | 608 | | 650 | uA | extracted, typ only |
 | disabled current, VDD, VLED and OUT | EN low, OUT 3.6 V | | | 4.36 | 5 | uA | extracted, fast_hot only |
 | sequence pulses out of bounds | hubeam_ctrl driving twelve pulses | 0 | 0 | 0 | 0 | | extracted |
 | core mirror ratio, high range | hb_core alone, 252 uA into R, OUT 0.6 V | +0.050 | +0.065 | +0.121 | ±4 | % | extracted core alone |
-| model full scale against the transistors, low range | code 63, OUT 0.6 V through 1 ohm | +0.004 | +0.006 | +0.076 | ±1 | % | model |
+| model full scale against the transistors, low range | code 63, OUT 0.6 V through 1 ohm | +0.004 | +0.007 | +0.076 | ±1 | % | model |
 | model full scale against the transistors, high range | as above | +0.006 | +0.013 | +0.094 | ±1 | % | model |
 
 With a supply that rises in 100 ns, the LED current takes longer than 1 us after both supplies are valid to settle within 1 % at fast_hot (failing the start-up row's 1000 ns), and longer still if IREF rises with VDD.
@@ -132,11 +134,11 @@ The LED current's noise and its ripple from the LED supply land on the PPG measu
 | noise, full scale | 25.2 mA over the rms noise from 0.1 to 10 Hz | 81.0 | 80.8 | 81.1 | 81.1 | 80 min | dB |
 | noise density at 1 Hz, full scale | | 1.05 | 1.07 | 1.03 | 1.04 | | uA/rtHz |
 | noise, code 1 | 0.4 mA over the rms noise from 0.1 to 10 Hz | 69.9 | 69.5 | 70.2 | 70.2 | 68 min | dB |
-| noise density at 1 Hz, code 1 | | 59.5 | 62.4 | 57.6 | 57.3 | | nA/rtHz |
+| noise density at 1 Hz, code 1 | | 59.4 | 62.4 | 57.6 | 57.3 | | nA/rtHz |
 | IREF to LED current, relative | at 1 Hz, full scale | 0.968 | 0.973 | 0.965 | 0.964 | | |
-| ripple, 100 kHz | 100 mV peak to peak on VLED and the LED feed, code 63 high range | 0.001 | 0.001 | 0.0015 | 0.0011 | | % |
+| ripple, 100 kHz | 100 mV peak to peak on VLED and the LED feed, code 63 high range | 0.0009 | 0.0010 | 0.0014 | 0.0013 | | % |
 | ripple, 1 MHz | as above | 0.0050 | 0.0068 | 0.011 | 0.0070 | | % |
-| ripple, 2 MHz | as above | 0.010 | 0.014 | 0.029 | 0.018 | 0.05 max | % |
+| ripple, 2 MHz | as above | 0.010 | 0.014 | 0.028 | 0.018 | 0.05 max | % |
 
 At full scale, 81.0 dB is 89 ppm of the current. The LED current follows the IREF pin with a relative gain of 0.97 at 1 Hz, so the noise of your reference adds 0.97 times its own relative noise in quadrature. An IREF with 46 ppm rms from 0.1 to 10 Hz (for example 0.46 nA rms on 10 uA) takes the full-scale figure to 80 dB at typ, and a quieter one leaves it nearer 81 dB. The noise bench's design notes list each device's share at both codes (Reference-path noise). Ripple on VLED is held off the light by an AC-coupled amplifier on the output devices' drains, whose action begins 150 to 200 ns after SENSE. VLED's limits of 2.7 and 3.6 V are peak values with the ripple included, so a supply with 100 mV of ripple must be centred at 3.55 V or lower. The ripple figures come from the ripple bench, where at fast_hot the sine is centred at 3.55 V.
 
@@ -180,20 +182,20 @@ model/hubeam.sv is a real-number SystemVerilog model of the whole IP. It maps EN
 | RATIO_LO, RATIO_HI | mirror ratio at 0.6 V, one slice and both | 50.013, 100.024 |
 | SLOPE, RISE_TOP, V_RISE | change of the ratio with cathode voltage above the knee | -1.5e-4 per V, 0.64 % at 3.3 V |
 | R_SLICE, KNEE_ORDER | drop-out of one slice below the knee | 10.8 ohm |
-| T_ON, TAU_RISE | EN to the start of the rise, and the rise's time constant | 330 ns, 13.6 ns |
-| TAIL, TAU_TAIL | share and time constant of a slow settling tail | 1.7 %, 189 ns |
+| T_ON, TAU_RISE | EN to the start of the rise, and the rise's time constant | 331 ns, 13.6 ns |
+| TAIL, TAU_TAIL | share and time constant of a slow settling tail | 1.7 %, 190 ns |
 | T_OFF, TAU_FALL | EN low to the start of the fall, and its time constant | 1.6 ns, 1.5 ns |
 | I_OFF | OUT current with EN low | 166 nA |
 
-The defaults are the typical corner, from a run of the model bench at typ on the circuit of commit 82dc4c7, and the CI run fits them again at every corner. The model bench (benches/model.py) fits every parameter at each corner from block simulations of the extracted core and the schematic blocks: the DAC's bit currents from hb_dac on hb_bias, the ratio and the cathode sweep from hb_core alone, and the edges from the cascode-gate switch with G held at its full-scale level. It then runs the fitted model in Icarus and the whole transistor circuit at code 63 in both ranges, and prints the model's full-scale error against the transistors. The edges are those of OUT's current with the amplifier's gate already settled, so the model leaves out the overshoot and the slower settling of the LED current that the enable bench shows (see Limits of this release), and the LED's own capacitance, which sets the light's fall at low codes.
+The defaults are the typical corner, from the model bench's typ run in the CI run on commit 5311e8b, and every CI run fits them again at every corner. The model bench (benches/model.py) fits every parameter at each corner from block simulations of the extracted core and the schematic blocks: the DAC's bit currents from hb_dac on hb_bias, the ratio and the cathode sweep from hb_core alone, and the edges from the cascode-gate switch with G held at its full-scale level. It then runs the fitted model in Icarus and the whole transistor circuit at code 63 in both ranges, and prints the model's full-scale error against the transistors. The edges are those of OUT's current with the amplifier's gate already settled, so the model leaves out the overshoot and the slower settling of the LED current that the enable bench shows (see Limits of this release), and the LED's own capacitance, which sets the light's fall at low codes.
 
 ## Limits of this release
 
 These items stand in signoff/pending with their figures, except the stretch rows, which gate nothing:
 
-- The LED current overshoots its final value after EN by 7.5 to 12.7 % (worst at code 1, high range, slow_cold) and dips by 35 to 45 % at SENSE (worst at code 1, high range, typ), against the 5 % each that the project holds. The dip comes from the end of the amplifier's slew boost at SENSE. The attempts are recorded in the design notes (Enable overshoot, Dip at SENSE). The settling row (1 % within 1 us) is met at every corner.
+- The LED current overshoots its final value after EN by 6.9 to 11.9 % (worst at code 8, high range, slow_cold) and dips by 38 to 47 % at SENSE (worst at code 1, high range, slow_cold), against the 5 % each that the project holds. The dip comes from the end of the amplifier's slew boost at SENSE. The attempts are recorded in the design notes (Enable overshoot, Dip at SENSE). The settling row (1 % within 1 us) is met at every corner.
 - The stretch row fall_100ns is missed (148 ns at slow_hot).
-- The block benches miss 8 figures at crossings of the corners outside CI (doc/crossings.md, four items in signoff/pending). An off cascode sees 3.301 V gate to drain at ff, 85 C, VDD 1.08 V, VLED 2.7 V and bcs passives with OUT at 3.6 V, against the project's 3.3 V (3.299 V with wcs passives). The others are cascode-gate timing at that crossing, VCG 1.07 % short of its final value at SENSE at ss, -40 C with bcs passives, and VY figures that leave their planned range. The whole-circuit rows at the four CI corners are met.
+- The block benches miss 8 figures at crossings of the corners outside CI (doc/crossings.md, made on commit 919023d before XRZ was lengthened and not run again since, four items in signoff/pending). An off cascode sees 3.301 V gate to drain at ff, 85 C, VDD 1.08 V, VLED 2.7 V and bcs passives with OUT at 3.6 V, against the project's 3.3 V (3.299 V with wcs passives). The others are cascode-gate timing at that crossing, VCG 1.07 % short of its final value at SENSE at ss, -40 C with bcs passives, and VY figures that leave their planned range. The whole-circuit rows at the four CI corners are met.
 - The flow's DRC of hubeam_ctrl does not run the kit's density rules.
 - A whole CI run takes longer than the 30-minute aim and more CPU time than the 150 minutes that a 2-core machine allows.
 

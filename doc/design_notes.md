@@ -447,11 +447,11 @@ XRZ was lengthened in steps, each drawn into the extracted core's netlist and ru
 | 7 um | 58.3 | 50.9 | 59.9 | not run |
 | 8 um | 59.5 | 37.7 | 57.0 | 70.6 |
 
-Above 6 um the code-63 crossover at fast_cold climbs to 26 to 30 MHz, where XRZ and the capacitance of o1 add a pole, so the full-scale margin falls faster than the code-1 margin gains. XRZ is now 6 um (about 3.2 kohm), redrawn in layout/hb_core.py within the same row, and the core's area is unchanged. The enable bench moved little with it (typ, slow_cold and slow_hot: settle 750, 841 and 756 ns, dip 45.7, 47.4 and 43.2 %, development runs on the extracted core).
+Above 6 um the code-63 crossover at fast_cold climbs to 26 to 30 MHz, where XRZ and the capacitance of o1 add a pole, so the full-scale margin falls faster than the code-1 margin gains. XRZ is now 6 um (about 3.2 kohm), redrawn in layout/hb_core.py within the same row, and the core's area is unchanged. The enable bench moved little with it (typ, slow_cold and slow_hot: settle 750, 841 and 756 ns, dip 45.7, 47.4 and 43.2 %, development runs on the extracted core). In the clean-clone CI run on commit 5311e8b the four corners read pm_lo 65.4 to 74.2 deg and pm_hi 60.9 to 71.5 deg, and hubeam_cold pm_lo 59.7 to 63.5 deg and pm_hi 55.4 to 59.3 deg (worst at fast_cold, code 1, OUT 3.3 V). That run used 183.0 minutes of CPU in 1788 s, about the same as commit 19de5f8 with the stability bench at four corners, because the other benches ran faster; the seven stability runs in 1.5 ns steps, one thread each, took 2428 s of wall time together in it.
 
 ## Stability power-ups after the XRZ change
 
-With XRZ at 6 um, the stability bench's power-up in 2 ns steps stopped at typ for code 63 in the high range with OUT at 3.3 V ("Transient op failed, timestep too small", every node NaN, "trouble with node iref"), while the same case finished at the three cold corners. ngspice's power-up without a supply ramp does not start from zero: it takes the node voltages and device states where the failed Newton attempt before it stopped, so whether it finishes depends on the step and on small changes of the circuit. Over the seven corners of hubeam.toml and hubeam_cold.toml (development runs, all eight cases each), 4 ns steps stopped at fast_cold and 3 ns steps at slow_cold, in the same case, and 1.5 ns steps finished all 56 power-ups with the same margins to 0.01 deg. The bench now steps at 1.5 ns, which costs about a fifth more time than 2 ns.
+With XRZ at 6 um, the stability bench's power-up in 2 ns steps stopped at typ for code 63 in the high range with OUT at 3.3 V ("Transient op failed, timestep too small", every node NaN, "trouble with node iref"), while the same case finished at the three cold corners. ngspice's power-up without a supply ramp does not start from zero: it takes the node voltages and device states where the failed Newton attempt before it stopped, so whether it finishes depends on the step and on small changes of the circuit. Over the seven corners of hubeam.toml and hubeam_cold.toml (development runs, all eight cases each), 4 ns steps stopped at fast_cold and 3 ns steps at slow_cold, in the same case, and 1.5 ns steps finished all 56 power-ups with the same margins to 0.01 deg. The bench now steps at 1.5 ns, which costs about a fifth more time than 2 ns. A relative tolerance of 1e-3 in the stability bench, tried for its time before the change, saved only 6 % (306 s of CPU against 327 s at typ) and was not kept.
 
 Three other ways were tried and dropped. Skipping the Newton attempt (optran's first argument), so that the power-up starts from zero, took about three times as long and stopped at fast_hot. Repeating a stopped power-up with another step from a reset circuit reached every figure, but signoff fails a run whose log holds ngspice's error for the stopped power-up. A transient power-up with `uic` followed by the AC analysis solved the first analysis of a case by Newton from the transient's end point, but the AC solution overwrites that point, so the second analysis of the case needs its own power-up and nothing is saved.
 
