@@ -197,6 +197,6 @@ These items stand in signoff/pending with their figures, except the stretch rows
 - The stretch row fall_100ns is missed (148 ns at slow_hot).
 - The block benches miss 8 figures at crossings of the corners outside CI (doc/crossings.md, made on commit 919023d before XRZ was lengthened and not run again since, four items in signoff/pending). An off cascode sees 3.301 V gate to drain at ff, 85 C, VDD 1.08 V, VLED 2.7 V and bcs passives with OUT at 3.6 V, against the project's 3.3 V (3.299 V with wcs passives). The others are cascode-gate timing at that crossing, VCG 1.07 % short of its final value at SENSE at ss, -40 C with bcs passives, and VY figures that leave their planned range. The whole-circuit rows at the four CI corners are met.
 - The flow's DRC of hubeam_ctrl does not run the kit's density rules.
-- A whole CI run takes longer than the 30-minute aim and more CPU time than the 150 minutes that a 2-core machine allows.
+- A whole CI run can take longer than the 30-minute aim, and it takes more CPU time than the 150 minutes that a 2-core machine allows.
 
 The mismatch rows run at typ only. The model's edges are those of OUT's current with the amplifier's gate already settled, so the model does not show the overshoot or the dip. The noise and ripple figures exclude the reference's own noise and the LED's.
