@@ -15,8 +15,8 @@ Vbat bat 0 {vled}
 Xled bat out led_ppg
 
 * Hold the step to 2 ns. At 2.5 ns the fast_hot run stopped at the LED diode 45 ns after the
-* last EN rise, with every node smooth up to that point. The pin file's bursts hold the step
-* near 2.5 ns through every turn-off, where the timers inside hb_cgsw switch.
+* last EN rise, with every node smooth up to that point. The pin file's bursts add breakpoints
+* through every turn-off, where the timers inside hb_cgsw switch.
 .tran 0.5n {tstop} 0 2n
 
 .control

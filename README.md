@@ -133,6 +133,6 @@ CI runs `.ci/run`, which installs what is missing, runs `make test`, draws the s
 | flow/ | the script, configuration and constraints that take hubeam_ctrl through the stock OpenROAD flow |
 | layout/ | the klayout.db script that draws hb_core, its picture script, and the merge of the extraction's parallel devices |
 | benches/ | ngspice decks, one for each row, the LED model, the pin stimulus generator, the scripts that compute figures from the decks' output, the model bench (benches/model.py and benches/model/), the logic bench (benches/logic.py and benches/logic/), the plot scripts, and benches/blocks/ with each block's own decks and the crossing configuration |
-| signoff/ | the three configurations (hubeam, the whole circuit; hubeam_cold, its phase margin at the cold crossings; hb_core, the drawn core alone), their locked limits and the pending list |
+| signoff/ | the three configurations (hubeam, the whole circuit; hubeam_cold, its phase margin at the cold crossings; hb_core, the drawn core alone), the circuit and loop-gain bench that hubeam and hubeam_cold share (signoff/parts/hubeam_circuit.toml), their locked limits and the pending list |
 | tests/ | tests of the figure, merge, model, logic, flow and stimulus scripts, their cases, and the planted faults |
 | doc/ | datasheet, design review, design notes, crossings, plots |

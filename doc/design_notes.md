@@ -451,7 +451,7 @@ Above 6 um the code-63 crossover at fast_cold climbs to 26 to 30 MHz, where XRZ 
 
 ## Stability power-ups after the XRZ change
 
-With XRZ at 6 um, the stability bench's power-up in 2 ns steps stopped at typ for code 63 in the high range with OUT at 3.3 V ("Transient op failed, timestep too small", every node NaN, "trouble with node iref"), while the same case finished at the three cold corners. ngspice's power-up without a supply ramp does not start from zero: it takes the node voltages and device states where the failed Newton attempt before it stopped, so whether it finishes depends on the step and on small changes of the circuit. Over the seven corners of hubeam.toml and hubeam_cold.toml (development runs, all eight cases each), 4 ns steps stopped at fast_cold and 3 ns steps at slow_cold, in the same case, and 1.5 ns steps finished all 56 power-ups with the same margins to 0.01 deg. The bench now steps at 1.5 ns, which costs about a fifth more time than 2 ns. A relative tolerance of 1e-3 in the stability bench, tried for its time before the change, saved only 6 % (306 s of CPU against 327 s at typ) and was not kept.
+With XRZ at 6 um, the stability bench's power-up in 2 ns steps stopped at typ for code 63 in the high range with OUT at 3.3 V ("Transient op failed, timestep too small", every node NaN, "trouble with node iref"), while the same case finished at the three cold corners. ngspice's power-up without a supply ramp does not start from zero: it takes the node voltages and device states where the failed Newton attempt before it stopped, so whether it finishes depends on the step and on small changes of the circuit. Over the seven corners of hubeam.toml and hubeam_cold.toml (development runs, all eight cases each), 4 ns steps stopped at fast_cold in the same case and 3 ns steps at slow_cold at code 63 in the low range with OUT at 3.3 V, and 1.5 ns steps finished all 56 power-ups with the same margins to 0.01 deg. The bench now steps at 1.5 ns. Each of its seven runs in the CI run on commit 5311e8b took 326 to 363 s of wall time, against 327 s of CPU for the 2 ns run at typ before the change, taken with less load on the machine. A relative tolerance of 1e-3 in the stability bench, tried for its time before the change, saved only 6 % (306 s of CPU against 327 s at typ) and was not kept.
 
 Three other ways were tried and dropped. Skipping the Newton attempt (optran's first argument), so that the power-up starts from zero, took about three times as long and stopped at fast_hot. Repeating a stopped power-up with another step from a reset circuit reached every figure, but signoff fails a run whose log holds ngspice's error for the stopped power-up. A transient power-up with `uic` followed by the AC analysis solved the first analysis of a case by Newton from the transient's end point, but the AC solution overwrites that point, so the second analysis of the case needs its own power-up and nothing is saved.
 
