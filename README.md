@@ -121,7 +121,7 @@ You need ngspice, Icarus Verilog (13, whose libvvp ngspice's d_cosim loads), Pyt
     make extract    # hb_core's extraction with parallel devices merged, which the whole-circuit benches simulate
     make crossings  # each block's shortest bench at five crossings of the corners, outside CI, into doc/crossings.md
 
-CI runs `.ci/run`, which installs what is missing, runs `make test`, draws the sequence plot and the datasheet's curves from the runs it has just made (build/sequence.png, build/datasheet/) and prints signoff/pending. On a clean clone with 8 cores and an empty HOME, alone on the machine, `.ci/run` took 1788 s on commit 5311e8b and printed a CPU time of 183.0 minutes (user plus sys). A second run on commit bb367de, which changed only documents and the model's defaults, took 2252 s and 236.0 minutes on the same machine, so the figure varies by a quarter between runs. Both CPU times are over the 150 minutes that a 2-core machine allows within CI's 120 minutes. The first run took just under the 30-minute aim and the second over it. Both misses are listed in signoff/pending. The crossings (doc/crossings.md, from `make crossings` on commit 919023d, before XRZ was lengthened, and not run again since) miss 8 figures, each listed there and in signoff/pending.
+CI runs `.ci/run`, which installs what is missing, runs `make test`, draws the sequence plot and the datasheet's curves from the runs it has just made (build/sequence.png, build/datasheet/) and prints signoff/pending. On a clean clone with 8 cores and an empty HOME, alone on the machine, `.ci/run` took 1788 s on commit 5311e8b and printed a CPU time of 183.0 minutes (user plus sys). Later runs on commit bb367de, which changed only documents and the model's defaults, and on commit 408a146, which moved the shared circuit into signoff/parts/, took 2252 s and 236.0 minutes and 2130 s and 220.6 minutes on the same machine, so the figure varies by a quarter between runs. Every one of these CPU times is over the 150 minutes that a 2-core machine allows within CI's 120 minutes. The first run took just under the 30-minute aim and the later two over it. Both misses are listed in signoff/pending. The crossings (doc/crossings.md, from `make crossings` on commit 919023d, before XRZ was lengthened, and not run again since) miss 8 figures, each listed there and in signoff/pending.
 
 ## Files
 
