@@ -27,24 +27,24 @@ def case(name):
 
 class OperatingPoint(unittest.TestCase):
     def test_reads_node_voltages_only(self):
-        voltages = BENCH.read_operating_point(case("op.raw"))
+        voltages = BENCH.read_operating_point(case("op.rawtext"))
         self.assertEqual(voltages, {"v(vdd)": 1.32, "v(xopen.x)": 0.2350377, "v(xopen.xea.o1)": 0.751})
 
     def test_nan_fails(self):
         with self.assertRaisesRegex(BENCH.BenchError, r"v\(xopen.x\) reads nan"):
-            BENCH.read_operating_point(case("op_nan.raw"))
+            BENCH.read_operating_point(case("op_nan.rawtext"))
 
     def test_missing_values_fail(self):
         with self.assertRaisesRegex(BENCH.BenchError, "not an ASCII raw file"):
-            BENCH.read_operating_point(case("op_no_values.raw"))
+            BENCH.read_operating_point(case("op_no_values.rawtext"))
 
     def test_garbled_value_fails(self):
         with self.assertRaisesRegex(BENCH.BenchError, "value 3 reads"):
-            BENCH.read_operating_point(case("op_garbled.raw"))
+            BENCH.read_operating_point(case("op_garbled.rawtext"))
 
     def test_missing_file_fails(self):
         with self.assertRaisesRegex(BENCH.BenchError, "cannot read"):
-            BENCH.read_operating_point(case("absent.raw"))
+            BENCH.read_operating_point(case("absent.rawtext"))
 
 
 class Case(unittest.TestCase):
