@@ -44,8 +44,9 @@ SIZES = {
     "XP6": ("pmos", 16, 4, 1, 1),
     "XPO": ("pmos", 80, 0.5, 8, 1),
     "XNO": ("nmos", 8, 2, 1, 8),
-    "XCC": ("cmim", 73, 73, 1, 1),
-    "XRZ": ("rppd", 0.5, 6, 1, 1),
+    "XCC1": ("cmim", 63.2, 63.2, 1, 1),
+    "XCC2": ("cmim", 63.2, 63.2, 1, 1),
+    "XRZ": ("rppd", 0.5, 4, 1, 1),
     "XPS": ("pmos", 10, 0.13, 1, 1),
     "XPTB": ("pmos", 10, 1, 1, 5),
     "XNS": ("nmos", 10, 0.13, 1, 1),
@@ -138,8 +139,9 @@ TAIL_ROW = [
 # poly resistors on the substrate, right of the wells: device, first end, last end
 RESISTOR_ROW = [("XRD", "R", "INN"), ("XRDL", "ENI", "dl"), ("XRNB", "vp", "nr"), ("XRNK", "vp", "nk")]
 # MIM capacitors right of the array: device, top plate, bottom plate
-# The first stands alone, the others are stacked on VSS from the bottom up, narrowest first to save width.
-CAPACITORS = [("XCC", "cm", "GA"), ("XCV", "vp", "VSS"), ("XCDL", "dl", "VSS")]
+# The Miller capacitor's two halves stand alone, each in its own column, and the others are stacked on
+# VSS from the bottom up in the last column, narrowest first to save width.
+CAPACITORS = [("XCC1", "cm", "GA"), ("XCC2", "cm", "GA"), ("XCV", "vp", "VSS"), ("XCDL", "dl", "VSS")]
 
 # channel tracks between the rows, top down
 # The capacitors' nets come first, so that their drops from above stay clear of the lower row's stubs.
@@ -701,16 +703,17 @@ def drop(d, net, candidates, top):
     fail(f"no free column for the drop to {net} near x = {candidates[0]:.2f}")
 
 
-# MIM capacitors right of the array, over the upper row: the first alone, the rest stacked on VSS
+# MIM capacitors right of the array, over the upper row: each with its own bottom plate in a column of
+# its own, then those on VSS stacked in the last column
 def draw_capacitors(d, array, tie):
     x, y = array["right"] + 10.0, tie[1] + 2.0
-    below, island = None, x
-    for index, (name, top, bottom) in enumerate(CAPACITORS):
+    below, island, stacked = None, x, 0
+    for name, top, bottom in CAPACITORS:
         kind, w, l, _, _ = entry(name)
         if kind != "cmim":
             fail(f"{name}: a capacitor must be a cmim")
-        if index > 0 and bottom != "VSS":
-            fail(f"{name}: a stacked capacitor must have its bottom plate on VSS")
+        if bottom != "VSS" and stacked:
+            fail(f"{name}: a capacitor with its own bottom plate must come before those stacked on VSS")
         cell = d.pcell(kind, {"w": um(w), "l": um(l)}, x, y)
         plate = d.extent(cell, "Metal5").moved(x, y)
         top_metal = d.extent(cell, "TopMetal1").moved(x, y)
@@ -728,15 +731,16 @@ def draw_capacitors(d, array, tie):
             d.box("Metal5", plate.left, tie[0] + 0.1, plate.right, plate.bottom + 0.5)
 
         # top plate through its own island on the right, clear of the drops from below, then down to its track
-        island = plate.right + 1.5 if index < 2 else max(plate.right + 1.5, island + 3.6)
+        island = max(plate.right + 1.5, island + 3.6) if stacked else plate.right + 1.5
         d.box("TopMetal1", top_metal.right - 3.0, y + 1.0, island + 2.4, y + 3.0)
         d.stack("Metal4", "TopMetal1", island, y + 0.5, island + 2.4, y + 3.5)
         drop(d, top, [island + 1.2 + offset for offset in (0, -0.6, 0.6, -0.9, 0.9)], y + 3.5)
 
-        # the next capacitor in the second column, or above the last one there
-        if index == 0:
+        # the next capacitor in a new column, or above the last one on VSS
+        if bottom != "VSS":
             x, y = island + 2.4 + 3.6, tie[1] + 2.0
         else:
+            stacked += 1
             below, y = plate.top, plate.top + 2.4
     return island + 2.4
 

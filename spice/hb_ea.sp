@@ -39,12 +39,12 @@ XPO  G o1 VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8           ; weak inversion at 8
 XNO  G nb1 VSS VSS sg13_lv_nmos w=8u l=2u ng=1 m=8         ; 80 uA sink, saturated down to G 0.1 V
 
 * Miller compensation
-* Keep XCC as it is. At slow_cold the first pole already sits near 100 Hz, the lowest frequency
-* of the stability bench, and 12 pF moved it below that. XRZ is set between two limits at ff and
-* -40 C: 4 um left code 1 at 45 deg, and 7 um pushed the code-63 crossover onto the pole of XRZ
-* with o1's capacitance (50.9 deg, 37.7 at 8 um).
-XCC  cm G cap_cmim w=73u l=73u                             ; 8 pF sets the full-scale crossover near 6 MHz
-XRZ  o1 cm VSS rppd w=0.5u l=6u b=0                        ; about 3 kohm, a zero near the code-1 crossover
+* The Miller capacitor sets the full-scale crossover, highest at -40 C with VDD 1.32 V and slow
+* devices (about 19 MHz), where the pole of G and the slices' gates lies close above it. XRZ puts the
+* zero below the code-1 crossover; a longer XRZ moves the zero onto the full-scale crossover.
+XCC1 cm G cap_cmim w=63.2u l=63.2u                         ; 12 pF in two halves, each under the kit's largest MIM device
+XCC2 cm G cap_cmim w=63.2u l=63.2u
+XRZ  o1 cm VSS rppd w=0.5u l=4u b=0                        ; about 2.1 kohm, a zero near 6 MHz
 
 * slew boost until SENSE
 * Keep the boost sinks small, because their sources jump at SENSE and kick nb1 through their gates,
