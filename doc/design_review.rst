@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reviewers who had no part in it and worked only from the requirements and the plan. They worked concrete cases through it by hand and reported the faults below, each with the case that shows it. A second review of the plan later added the cases R2-1 to R2-4, and a review of the changes made while building the first circuit (code 0 as a full turn-off, the supply detectors, the park reference on the IREF mirrors' common source, the R hold and the timer-node capacitors) added R3-1 and R3-2. A review of the whole first circuit, from its netlists, a clean-clone CI run and waveforms at slow_cold, added R4-1 to R4-5. The change that followed it (the bias reference held on VSS, the park level from a diode of cascode fingers, the halved cascode and the shorter output unit, the reset CASON timer) was reviewed before it was built, by a reviewer who had no part in it and rebuilt the change from its description, and added R5-1 to R5-5. A review of the extracted design at a clean-clone CI run added R6-1 to R6-11, and a review of the plan's new sections on light quality and the enable sequence added P3-1 to P3-5. The change that followed (noise, ripple and a monotonic turn-on) was reviewed before it was built, by a reviewer who had no part in it and worked concrete cases through it on the circuit of that time, and added R7-1 to R7-6. A check of the datasheet's claims against runs outside the benches' conditions added R8-1, and a run of the stability bench at crossings with cold typical and fast devices added R8-2. The design notes describe each change as built. The plan was fixed before the first circuit; the last column names the test or run of this project that now covers each line.
+The architecture was reviewed before any circuit was designed, by reviewers who had no part in it and worked only from the requirements and the plan. They worked concrete cases through it by hand and reported the faults below, each with the case that shows it. A second review of the plan later added the cases R2-1 to R2-4, and a review of the changes made while building the first circuit (code 0 as a full turn-off, the supply detectors, the park reference on the IREF mirrors' common source, the R hold and the timer-node capacitors) added R3-1 and R3-2. A review of the whole first circuit, from its netlists, a clean-clone CI run and waveforms at slow_cold, added R4-1 to R4-5. The change that followed it (the bias reference held on VSS, the park level from a diode of cascode fingers, the halved cascode and the shorter output unit, the reset CASON timer) was reviewed before it was built, by a reviewer who had no part in it and rebuilt the change from its description, and added R5-1 to R5-5. A review of the extracted design at a clean-clone CI run added R6-1 to R6-11, and a review of the plan's new sections on light quality and the enable sequence added P3-1 to P3-5. The change that followed (noise, ripple and a monotonic turn-on) was reviewed before it was built, by a reviewer who had no part in it and worked concrete cases through it on the circuit of that time, and added R7-1 to R7-6. A check of the datasheet's claims against runs outside the benches' conditions added R8-1, and runs of the stability bench at every -40 C crossing of the supply limits added R8-2. The design notes describe each change as built. The plan was fixed before the first circuit; the last column names the test or run of this project that now covers each line.
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +248,7 @@ The architecture was reviewed before any circuit was designed, by reviewers who 
      - The datasheet names the startup bench's ramps and asks for changes only while EN is low.
      - None (text only)
    * - R8-2
-     - Code 1, high range, ff and -40 C with bcs passives: the main loop's phase margin is 45.0 deg, against 50 at every corner.
+     - Full scale, high range, ss, -40 C, VDD 1.32 V: the main loop keeps 41.6 deg, against 50; its bench read a power-up's end.
      - Serious
-     - XRZ from 4 to 6 um, which moves its zero nearer the crossover.
-     - stability bench in signoff/hubeam_cold.toml
+     - Miller capacitor 12 pF, XRZ 4 um; bench solves the DC operating point.
+     - benches/stability.py, signoff/hubeam_cold.toml

@@ -40,8 +40,8 @@ XNO  G nb1 VSS VSS sg13_lv_nmos w=8u l=2u ng=1 m=8         ; 80 uA sink, saturat
 
 * Miller compensation
 * The Miller capacitor sets the full-scale crossover, highest at -40 C with VDD 1.32 V and slow
-* devices (about 19 MHz), where the pole of G and the slices' gates lies close above it. XRZ puts the
-* zero below the code-1 crossover; a longer XRZ moves the zero onto the full-scale crossover.
+* devices (19 to 22 MHz), and the margin falls as that crossover rises. XRZ puts the zero below the
+* code-1 crossover; a longer XRZ moves the zero onto the full-scale crossover.
 XCC1 cm G cap_cmim w=63.2u l=63.2u                         ; 12 pF in two halves, each under the kit's largest MIM device
 XCC2 cm G cap_cmim w=63.2u l=63.2u
 XRZ  o1 cm VSS rppd w=0.5u l=4u b=0                        ; about 2.1 kohm, a zero near 6 MHz

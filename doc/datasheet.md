@@ -55,40 +55,40 @@ Keep the code and RNG stable while EN is high. hubeam_ctrl guarantees this. A co
 | OUT, full scale within 1 % of its value at 3.3 V | see LED headroom | | 3.3 | V |
 | OUT while disabled | 0 | | 3.6 | V |
 
-The corners of every table below are typ (tt, 1.20 V, 3.3 V, 27 C, typical passives), slow_cold (ss, 1.08 V, 2.7 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 2.7 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 3.6 V, 85 C, bcs). The phase margin is also held at three cold crossings: fast_cold (ff, 1.32 V, 3.6 V, -40 C, bcs), fast_cold_low (ff, 1.08 V, 2.7 V, -40 C, bcs) and typ_cold (tt, 1.08 V, 3.6 V, -40 C, typical passives). Mismatch figures are the worst of 30 fixed-seed samples at typ.
+The corners of every table below are typ (tt, 1.20 V, 3.3 V, 27 C, typical passives), slow_cold (ss, 1.08 V, 2.7 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 2.7 V, 85 C, wcs) and fast_hot (ff, 1.32 V, 3.6 V, 85 C, bcs). The phase margin is also held at the other eleven crossings at -40 C of slow (wcs passives), typical and fast (bcs passives) devices with VDD 1.08 or 1.32 V and VLED 2.7 or 3.6 V. Mismatch figures are the worst of 30 fixed-seed samples at typ.
 
 ## Electrical characteristics
 
-Every figure comes from one clean-clone run of `.ci/run` on commit 5311e8b (`signoff run signoff/hubeam.toml`, `signoff run signoff/hubeam_cold.toml` for the phase margin at the cold crossings, and `signoff run signoff/hb_core.toml` for the core alone). Min and max are taken over the four corners, and typ is the typ corner. The source "extracted" means the extracted hb_core (capacitance only) with hb_drv, hb_bias, hb_dac and hb_cgsw as schematics and estimated wire loads between the blocks. Every figure is untrimmed.
+Every figure comes from one clean-clone run of `.ci/run` on commit e145bb4 (`signoff run signoff/hubeam.toml`, `signoff run signoff/hubeam_cold.toml` for the phase margin at the cold crossings, and `signoff run signoff/hb_core.toml` for the core alone). Min and max are taken over the four corners, and typ is the typ corner. The source "extracted" means the extracted hb_core (capacitance only) with hb_drv, hb_bias, hb_dac and hb_cgsw as schematics and estimated wire loads between the blocks. Every figure is untrimmed.
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| full-scale error, low range | code 63, OUT 0.6 V, against 12.6 mA | -1.31 | +0.89 | +2.24 | ±4 | % | extracted |
-| full-scale error, high range | code 63, OUT 0.6 V, against 25.2 mA | -1.31 | +0.89 | +2.21 | ±4 | % | extracted |
-| full-scale move, high range | OUT 0.6 to 3.3 V, against OUT 3.3 V | 0.41 | 0.49 | 0.58 | 1 | % | extracted |
-| full-scale move, high range | OUT 0.4 to 3.3 V (stretch) | 0.52 | 0.52 | 0.61 | 1 | % | extracted |
+| full-scale error, low range | code 63, OUT 0.6 V, against 12.6 mA | -1.31 | +0.89 | +2.22 | ±4 | % | extracted |
+| full-scale error, high range | code 63, OUT 0.6 V, against 25.2 mA | -1.31 | +0.89 | +2.19 | ±4 | % | extracted |
+| full-scale move, high range | OUT 0.6 to 3.3 V, against OUT 3.3 V | 0.42 | 0.49 | 0.58 | 1 | % | extracted |
+| full-scale move, high range | OUT 0.4 to 3.3 V (stretch) | 0.55 | 0.55 | 0.70 | 1 | % | extracted |
 | lowest OUT within 1 % | high range, code 63, against the current at OUT 3.3 V | 0.374 | 0.375 | 0.375 |  | V | extracted |
-| DNL, low range | all 64 codes, end-point line | 0.0004 | 0.0004 | 0.011 | 0.5 | LSB | extracted |
-| DNL, high range | all 64 codes, end-point line | 0.0003 | 0.0003 | 0.007 | 0.5 | LSB | extracted |
-| INL, low range | all 64 codes, end-point line | 0.001 | 0.003 | 0.027 | 1 | LSB | extracted |
-| INL, high range | all 64 codes, end-point line | 0.001 | 0.003 | 0.025 | 1 | LSB | extracted |
-| loop phase margin, low range | codes 1 and 63, OUT 0.6 and 3.3 V, worst | 65.4 | 68.0 | 74.2 | 50 min | deg | extracted |
-| loop phase margin, high range | codes 1 and 63, OUT 0.6 and 3.3 V, worst | 60.9 | 64.8 | 71.5 | 50 min | deg | extracted |
-| loop phase margin at the cold crossings, low range | as above, at fast_cold, fast_cold_low and typ_cold | 59.7 | | 63.5 | 50 min | deg | extracted |
-| loop phase margin at the cold crossings, high range | as above | 55.4 | | 59.3 | 50 min | deg | extracted |
+| DNL, low range | all 64 codes, end-point line | 0.0006 | 0.0016 | 0.020 | 0.5 | LSB | extracted |
+| DNL, high range | all 64 codes, end-point line | 0.0005 | 0.0016 | 0.016 | 0.5 | LSB | extracted |
+| INL, low range | all 64 codes, end-point line | 0.001 | 0.003 | 0.045 | 1 | LSB | extracted |
+| INL, high range | all 64 codes, end-point line | 0.001 | 0.003 | 0.039 | 1 | LSB | extracted |
+| loop phase margin, low range | codes 1 and 63, OUT 0.6 and 3.3 V, worst, at the DC operating point | 69.0 | 71.1 | 75.9 | 50 min | deg | extracted |
+| loop phase margin, high range | codes 1 and 63, OUT 0.6 and 3.3 V, worst, at the DC operating point | 67.3 | 68.8 | 74.1 | 50 min | deg | extracted |
+| loop phase margin at the cold crossings, low range | as above, at the eleven crossings at -40 C | 63.8 | | 73.7 | 50 min | deg | extracted |
+| loop phase margin at the cold crossings, high range | as above | 60.9 | | 70.6 | 50 min | deg | extracted |
 | LED current rise, 10 to 90 % | LED model, codes 1, 8, 40 and 63, both ranges, worst | 46 | 58 | 70 | 200 | ns | extracted |
 | LED current fall, 90 to 10 % | as above | 104 | 120 | 148 | 200 | ns | extracted |
-| settling within 1 % after EN | as above | 622 | 750 | 841 | 1000 | ns | extracted |
-| LED current overshoot after EN | as above | 6.9 | 10.1 | 11.9 | 5 (project) | % | extracted |
-| LED current dip after first passing 90 % | as above | 37.7 | 45.7 | 47.5 | 5 (project) | % | extracted |
-| start-up settling | both supplies valid, EN high, code 63 high range, VDD or VLED last, VDD ramped over 10 us or VLED over 2 us, IREF flowing first | 215 | 215 | 345 | 1000 | ns | extracted |
-| restart after a code-0 window | 20, 40 and 80 ns at code 0, EN high | 369 | 369 | 437 | 1000 | ns | extracted |
+| settling within 1 % after EN | as above | 618 | 749 | 841 | 1000 | ns | extracted |
+| LED current overshoot after EN | as above | 5.4 | 6.8 | 11.6 | 5 (project) | % | extracted |
+| LED current dip after first passing 90 % | as above | 31.6 | 40.0 | 42.1 | 5 (project) | % | extracted |
+| start-up settling | both supplies valid, EN high, code 63 high range, VDD or VLED last, VDD ramped over 10 us or VLED over 2 us, IREF flowing first | 232 | 232 | 353 | 1000 | ns | extracted |
+| restart after a code-0 window | 20, 40 and 80 ns at code 0, EN high | 379 | 379 | 444 | 1000 | ns | extracted |
 | supply current, VDD and VLED | full scale, worst range, LED excluded | | 608 | | 650 | uA | extracted, typ only |
 | disabled current, VDD, VLED and OUT | EN low, OUT 3.6 V | | | 4.36 | 5 | uA | extracted, fast_hot only |
 | sequence pulses out of bounds | hubeam_ctrl driving twelve pulses | 0 | 0 | 0 | 0 | | extracted |
 | core mirror ratio, high range | hb_core alone, 252 uA into R, OUT 0.6 V | +0.050 | +0.065 | +0.121 | ±4 | % | extracted core alone |
-| model full scale against the transistors, low range | code 63, OUT 0.6 V through 1 ohm | +0.004 | +0.007 | +0.076 | ±1 | % | model |
-| model full scale against the transistors, high range | as above | +0.006 | +0.013 | +0.094 | ±1 | % | model |
+| model full scale against the transistors, low range | code 63, OUT 0.6 V through 1 ohm | +0.003 | +0.006 | +0.075 | ±1 | % | model |
+| model full scale against the transistors, high range | as above | +0.006 | +0.013 | +0.096 | ±1 | % | model |
 
 With a supply that rises in 100 ns, the LED current takes longer than 1 us after both supplies are valid to settle within 1 % at fast_hot (failing the start-up row's 1000 ns), and longer still if IREF rises with VDD.
 
@@ -96,12 +96,12 @@ Mismatch, 30 fixed-seed samples at typ, every sample held to the limit:
 
 | parameter | least | worst | limit | unit | source |
 |---|---|---|---|---|---|
-| full-scale error, low range | -0.72 | +2.76 (sample 27) | ±6 | % | extracted |
-| full-scale error, high range | -0.62 | +2.72 (sample 27) | ±6 | % | extracted |
-| DNL, low range | 0.029 | 0.238 (sample 6) | 0.5 | LSB | extracted |
-| DNL, high range | 0.029 | 0.238 (sample 6) | 0.5 | LSB | extracted |
-| INL, low range | 0.034 | 0.303 (sample 23) | 1 | LSB | extracted |
-| INL, high range | 0.032 | 0.302 (sample 23) | 1 | LSB | extracted |
+| full-scale error, low range | -0.67 | +2.83 (sample 27) | ±6 | % | extracted |
+| full-scale error, high range | -0.57 | +2.78 (sample 27) | ±6 | % | extracted |
+| DNL, low range | 0.029 | 0.239 (sample 6) | 0.5 | LSB | extracted |
+| DNL, high range | 0.029 | 0.239 (sample 6) | 0.5 | LSB | extracted |
+| INL, low range | 0.044 | 0.332 (sample 23) | 1 | LSB | extracted |
+| INL, high range | 0.038 | 0.331 (sample 23) | 1 | LSB | extracted |
 
 The largest device voltages in the enable, disabled and startup benches are 1.44 V on lv devices (limit 1.45 V in transients), 3.58 V drain to source and 3.299 V gate to drain on hv devices (limits 3.6 and 3.3 V), all at fast_hot. The lowest-OUT row comes from benches/plot_datasheet.py on the compliance runs of the same CI run.
 
@@ -123,7 +123,7 @@ LED current after EN rises, as a share of its final value, for codes 1, 8, 40 an
 
 ![hb_core as drawn](hb_core_layout.png)
 
-hb_core as drawn by layout/hb_core.py: 274.4 by 127.2 um, the 202 output units in one common-centroid array with MREF's two units at its centre, the hv cascodes above, the error amplifier below, and its capacitors to the right.
+hb_core as drawn by layout/hb_core.py: 335.9 by 117.4 um, the 202 output units in one common-centroid array with MREF's two units at its centre, the hv cascodes above, the error amplifier below, and its capacitors to the right (the Miller capacitor's two halves, then the two small ones stacked).
 
 ## Light quality
 
@@ -132,13 +132,13 @@ The LED current's noise and its ripple from the LED supply land on the PPG measu
 | parameter | conditions | typ | slow_cold | slow_hot | fast_hot | goal | unit |
 |---|---|---|---|---|---|---|---|
 | noise, full scale | 25.2 mA over the rms noise from 0.1 to 10 Hz | 81.0 | 80.8 | 81.1 | 81.1 | 80 min | dB |
-| noise density at 1 Hz, full scale | | 1.05 | 1.07 | 1.03 | 1.04 | | uA/rtHz |
+| noise density at 1 Hz, full scale | | 1.05 | 1.07 | 1.03 | 1.03 | | uA/rtHz |
 | noise, code 1 | 0.4 mA over the rms noise from 0.1 to 10 Hz | 69.9 | 69.5 | 70.2 | 70.2 | 68 min | dB |
-| noise density at 1 Hz, code 1 | | 59.4 | 62.4 | 57.6 | 57.3 | | nA/rtHz |
+| noise density at 1 Hz, code 1 | | 59.4 | 62.4 | 57.6 | 57.4 | | nA/rtHz |
 | IREF to LED current, relative | at 1 Hz, full scale | 0.968 | 0.973 | 0.965 | 0.964 | | |
-| ripple, 100 kHz | 100 mV peak to peak on VLED and the LED feed, code 63 high range | 0.0009 | 0.0010 | 0.0014 | 0.0013 | | % |
-| ripple, 1 MHz | as above | 0.0050 | 0.0068 | 0.011 | 0.0070 | | % |
-| ripple, 2 MHz | as above | 0.010 | 0.014 | 0.028 | 0.018 | 0.05 max | % |
+| ripple, 100 kHz | 100 mV peak to peak on VLED and the LED feed, code 63 high range | 0.0010 | 0.0015 | 0.0016 | 0.0017 | | % |
+| ripple, 1 MHz | as above | 0.0059 | 0.0079 | 0.014 | 0.0091 | | % |
+| ripple, 2 MHz | as above | 0.013 | 0.017 | 0.037 | 0.026 | 0.05 max | % |
 
 At full scale, 81.0 dB is 89 ppm of the current. The LED current follows the IREF pin with a relative gain of 0.97 at 1 Hz, so the noise of your reference adds 0.97 times its own relative noise in quadrature. An IREF with 46 ppm rms from 0.1 to 10 Hz (for example 0.46 nA rms on 10 uA) takes the full-scale figure to 80 dB at typ, and a quieter one leaves it nearer 81 dB. The noise bench's design notes list each device's share at both codes (Reference-path noise). Ripple on VLED is held off the light by an AC-coupled amplifier on the output devices' drains, whose action begins 150 to 200 ns after SENSE. VLED's limits of 2.7 and 3.6 V are peak values with the ripple included, so a supply with 100 mV of ripple must be centred at 3.55 V or lower. The ripple figures come from the ripple bench, where at fast_hot the sine is centred at 3.55 V.
 
@@ -187,15 +187,15 @@ model/hubeam.sv is a real-number SystemVerilog model of the whole IP. It maps EN
 | T_OFF, TAU_FALL | EN low to the start of the fall, and its time constant | 1.6 ns, 1.5 ns |
 | I_OFF | OUT current with EN low | 166 nA |
 
-The defaults are the typical corner, from the model bench's typ run in the CI run on commit 5311e8b, and every CI run fits them again at every corner. The model bench (benches/model.py) fits every parameter at each corner from block simulations of the extracted core and the schematic blocks: the DAC's bit currents from hb_dac on hb_bias, the ratio and the cathode sweep from hb_core alone, and the edges from the cascode-gate switch with G held at its full-scale level. It then runs the fitted model in Icarus and the whole transistor circuit at code 63 in both ranges, and prints the model's full-scale error against the transistors. The edges are those of OUT's current with the amplifier's gate already settled, so the model leaves out the overshoot and the slower settling of the LED current that the enable bench shows (see Limits of this release), and the LED's own capacitance, which sets the light's fall at low codes.
+The defaults are the typical corner, from the model bench's typ run in the CI run on commit e145bb4, and every CI run fits them again at every corner. The model bench (benches/model.py) fits every parameter at each corner from block simulations of the extracted core and the schematic blocks: the DAC's bit currents from hb_dac on hb_bias, the ratio and the cathode sweep from hb_core alone, and the edges from the cascode-gate switch with G held at its full-scale level. It then runs the fitted model in Icarus and the whole transistor circuit at code 63 in both ranges, and prints the model's full-scale error against the transistors. The edges are those of OUT's current with the amplifier's gate already settled, so the model leaves out the overshoot and the slower settling of the LED current that the enable bench shows (see Limits of this release), and the LED's own capacitance, which sets the light's fall at low codes.
 
 ## Limits of this release
 
 These items stand in signoff/pending with their figures, except the stretch rows, which gate nothing:
 
-- The LED current overshoots its final value after EN by 6.9 to 11.9 % (worst at code 8, high range, slow_cold) and dips by 38 to 47 % at SENSE (worst at code 1, high range, slow_cold), against the 5 % each that the project holds. The dip comes from the end of the amplifier's slew boost at SENSE. The attempts are recorded in the design notes (Enable overshoot, Dip at SENSE). The settling row (1 % within 1 us) is met at every corner.
+- The LED current overshoots its final value after EN by 5.4 to 11.6 % (worst at code 8, high range, fast_hot) and dips by 32 to 42 % at SENSE (worst at code 1, high range, slow_cold), against the 5 % each that the project holds. The dip comes from the end of the amplifier's slew boost at SENSE. The attempts are recorded in the design notes (Enable overshoot, Dip at SENSE). The settling row (1 % within 1 us) is met at every corner.
 - The stretch row fall_100ns is missed (148 ns at slow_hot).
-- The block benches miss 8 figures at crossings of the corners outside CI (doc/crossings.md, made on commit 919023d before XRZ was lengthened and not run again since, four items in signoff/pending). An off cascode sees 3.301 V gate to drain at ff, 85 C, VDD 1.08 V, VLED 2.7 V and bcs passives with OUT at 3.6 V, against the project's 3.3 V (3.299 V with wcs passives). The others are cascode-gate timing at that crossing, VCG 1.07 % short of its final value at SENSE at ss, -40 C with bcs passives, and VY figures that leave their planned range. The whole-circuit rows at the four CI corners are met.
+- The block benches miss 8 figures at crossings of the corners outside CI (doc/crossings.md, made on commit 919023d, before the last changes of XRZ and the Miller capacitor, and not run again since, four items in signoff/pending). An off cascode sees 3.301 V gate to drain at ff, 85 C, VDD 1.08 V, VLED 2.7 V and bcs passives with OUT at 3.6 V, against the project's 3.3 V (3.299 V with wcs passives). The others are cascode-gate timing at that crossing, VCG 1.07 % short of its final value at SENSE at ss, -40 C with bcs passives, and VY figures that leave their planned range. The whole-circuit rows at the four CI corners are met.
 - The flow's DRC of hubeam_ctrl does not run the kit's density rules.
 - A whole CI run can take longer than the 30-minute aim, and it takes more CPU time than the 150 minutes that a 2-core machine allows.
 

@@ -458,3 +458,24 @@ Three other ways were tried and dropped. Skipping the Newton attempt (optran's f
 ## Enable bench stopped at the LED at fast_hot
 
 The first clean-clone CI run with XRZ at 6 um (commit f0e7c14) lost the enable bench at fast_hot: the transient stopped 45 ns after the eighth EN rise (code 63, high range) with "trouble with xled:dled_ppg-instance d.xled.d1", while OUT, the LED current and every node of the circuit were smooth up to the last accepted point. As in LED model and the step control, the stop depends on the step sequence, not on the circuit at the diode. With the step held to 2 ns in place of 2.5 ns the bench ran to its end at all four corners, with the same edge and settling times within 0.2 ns and the same peak and dip within 0.03 % at typ (development runs on the extracted core), for about 200 s a corner.
+
+## Phase margin at full scale with VDD 1.32 V at -40 C
+
+The stability bench read its loop at the end of a 4 us power-up, and at that moment the ripple boost's AC-coupled loop was still moving: at ff, -40 C, VDD 1.32 V, VLED 3.6 V, code 63 in the high range with OUT at 3.3 V, the power-up ended with X at 0.2227 V and the boost's follower gate gb at 2.0775 V, where the DC solution has 0.2350 and 2.0951 V, and the margin read 61.5 deg there against 50.1 deg at the DC solution. The XRZ sweep of the entry before (Phase margin with fast devices at -40 C) was read the same way, so its code-63 column is too high. The bench is now benches/stability.py, a command bench: for each code and range it powers the whole circuit up from zero with OUT at 3.3 V, writes the node voltages of the power-up's end, and benches/stability/loop.sp solves the DC operating point from them (as .nodeset) by Newton alone, with no gmin or source stepping and no fall-back power-up, then takes the loop gain there. OUT at 0.6 V starts from the 3.3 V case's DC solution. A second `op` in the same ngspice run, after the power-up's, found no solution (NaN at every node), so the node voltages go through a file. At that corner, Newton from 1, 2 and 4 us power-ups reached the same solution (X 0.2350377 V, gb 2.095130 V) and the same margins to 0.01 deg, except that a 1 us power-up left Newton without a solution at code 1 in the low range; from code 63 in the high range, Newton found no solution for code 1 or for the low range. The bench powers up for 2 us, and for 4 us where Newton does not converge from the 2 us end (in the CI run on commit e145bb4 no case needed it). A power-up with a 1.5 us supply ramp in 10 ns steps also served and took 25 to 30 s against 33 to 35 s, but one with 5 ns steps and a 1 us ramp failed at code 1 in the low range, so the ramp was not kept. Each corner now takes about 140 to 220 s of wall time in CI (eight solutions, four power-ups) against 326 to 363 s before.
+
+signoff/hubeam_cold.toml held -40 C only at three crossings. It now holds every crossing at -40 C of slow (wcs passives), typical and fast (bcs passives) devices with VDD 1.08 or 1.32 V and VLED 2.7 or 3.6 V, leaving out slow_cold, which the locked corners hold. On the circuit of commit c503c8c (`signoff run signoff/hubeam_cold.toml` on commit 4a20da5, extracted core) it read pm_hi 41.56 deg at slow_cold_1v32_3v6 (ss, VDD 1.32 V, VLED 3.6 V), 42.28 at slow_cold_1v32_2v7, 44.75 and 45.09 at typ_cold_1v32_3v6 and typ_cold_1v32_2v7 and 50.08 at fast_cold_1v32_3v6, all at code 63 with OUT at 3.3 V, where the crossover was 25.5 to 30.1 MHz; with VDD at 1.08 V the same cases kept 58.7 deg or more at 21.5 to 24.6 MHz. Code 1 kept 55.4 deg or more and the low range 57.1 deg or more.
+
+XRZ at 6 um was the first attempt at this row (entry before). The second was the Miller capacitor, swept with XRZ on the extracted core's netlist at the fifteen corners of hubeam.toml and hubeam_cold.toml, every code, range and OUT, each solved by Newton from the unchanged circuit's DC solutions (the capacitor and XRZ do not move the DC point; development runs, worst margin of all 120 cases, degrees):
+
+| Miller capacitor | XRZ | worst | where |
+|---|---|---|---|
+| 8 pF | 6 um | 41.6 | code 63, slow_cold_1v32_3v6 |
+| 10 pF | 6 um | 44.2 | code 63, slow_cold_1v32_3v6 |
+| 12 pF | 6 um | 45.9 | code 63, slow_cold_1v32_3v6 |
+| 12 pF | 5 um | 58.2 | code 63, slow_cold_1v32_3v6 |
+| 12 pF | 4 um | 61.0 | code 1, fast_cold_1v08_3v6 |
+| 16 pF | 4 um | 71.9 | code 1, fast_cold_1v08_2v7 |
+
+On eight of those corners (codes 1 and 63 in both ranges with OUT at 3.3 V), 10 pF read 53.8 deg with 4 um and 55.5 with 5 um, and 11 pF 57.6 with 4 um and 57.0 with 5 um. The capacitor lowers the full-scale crossover in proportion (30.1 to 19.3 MHz at slow_cold_1v32_3v6 in the high range from 8 to 12 pF), and XRZ then sets its zero below the code-1 crossover: a longer XRZ moves the zero onto the full-scale crossover, a shorter one leaves code 1 without its lift. 12 pF with 4 um (about 2.1 kohm, a zero near 6 MHz) was kept over 16 pF for the capacitor's area and for the enable bench: with it the enable bench read settle 618 to 841 ns, rise 46 to 70 ns, peak 5.4 to 11.6 % and dip 31.6 to 42.0 % at the four CI corners (development runs on the patched extraction), against 622 to 841 ns, 46 to 70 ns, 6.9 to 11.9 % and 37.7 to 47.5 % before. 10 pF with 5 um read the same settling at the three corners where its enable run finished; at typ it stopped at the LED diode 6.55 us in.
+
+The kit's DRC allows at most 5625 um2 for one MIM device, so the 12 pF is two halves of 63.2 by 63.2 um, XCC1 and XCC2, each in its own column right of the array; layout/hb_core.py gives every capacitor with its own bottom plate a column. hb_core grew from 34918 to 39452 um2 and passes DRC, LVS and ratio_hi. In the clean-clone CI run on commit e145bb4 the four corners read pm_lo 69.0 to 75.9 deg and pm_hi 67.3 to 74.1 deg, and hubeam_cold pm_lo 63.8 to 73.7 deg and pm_hi 60.9 to 70.6 deg (worst at fast_cold_1v08_3v6, code 1 in the high range, OUT 3.3 V); the full scale's highest crossover is 21.6 MHz (slow_cold_1v32_3v6, low range, 81.1 deg). Every other row held at every corner. The lower loop bandwidth shows in the figures that settle under code steps or ripple: the worst INL at fast_hot rose from 0.027 to 0.045 LSB, the ripple at 2 MHz at slow_hot from 0.028 to 0.037 % (against 0.05 %), and the worst mismatch sample's full-scale error from 2.77 to 2.83 %.
