@@ -110,9 +110,14 @@ def run_deck(directory, name, record, label):
 
 
 def power_up(directory, code, high, vout, length):
+    # a longer power-up repeats this one's first part, so a failed power-up is not retried
     label = f"powerup_{high}_{code}_{vout}_{length * 1e6:g}us"
     write_case(directory, code, high, vout, {}, length)
-    return read_operating_point(run_deck(directory, "powerup", "powerup.raw", label))
+    try:
+        record = run_deck(directory, "powerup", "powerup.raw", label)
+    except NoConvergence:
+        raise BenchError(f"{label}: the power-up found no operating point (see {os.path.join(directory, label)}.log)")
+    return read_operating_point(record)
 
 
 def solve_from_power_up(directory, code, high, vout):

@@ -80,6 +80,13 @@ class Runs(unittest.TestCase):
                 with self.assertRaisesRegex(BENCH.NoConvergence, "Newton found no operating point"):
                     BENCH.run_deck(directory, "loop", "dcop.raw", "loop_1_63_3.3")
 
+    def test_failed_power_up_is_not_a_newton_miss(self):
+        with tempfile.TemporaryDirectory() as directory:
+            with mock.patch.object(BENCH.subprocess, "run", self.fake_ngspice("loop_newton_failed.log", directory)):
+                with self.assertRaisesRegex(BENCH.BenchError, "the power-up found no operating point") as caught:
+                    BENCH.power_up(directory, 63, 1, 3.3, 2e-6)
+        self.assertNotIsInstance(caught.exception, BENCH.NoConvergence)
+
     def test_missing_record_fails(self):
         with tempfile.TemporaryDirectory() as directory:
             with open(os.path.join(directory, "quiet.log"), "w") as handle:
