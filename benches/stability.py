@@ -27,8 +27,9 @@ VOUT_FIRST = 3.3
 VOUT_NEXT = 0.6
 POWER_UPS = (2e-6, 4e-6)
 
-LOG_FAILURE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|DC solution failed|"
-                         r"could not be simulated|no such vector|doAnalyses", re.IGNORECASE)
+# checked after NEWTON_FAILURE, which run_deck reports as its own error
+LOG_FAILURE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|no such vector|doAnalyses",
+                         re.IGNORECASE)
 NEWTON_FAILURE = re.compile(r"DC solution failed|could not be simulated", re.IGNORECASE)
 
 

@@ -67,22 +67,22 @@ class Case(unittest.TestCase):
 
 
 class Runs(unittest.TestCase):
-    def fake_ngspice(self, log_case, directory):
+    def fake_ngspice(self, log):
         def run(command, cwd, stdout, stderr):
-            with open(case(log_case)) as handle:
+            with open(log) as handle:
                 stdout.write(handle.read())
             return mock.Mock(returncode=0)
         return run
 
     def test_failed_newton_is_its_own_error(self):
         with tempfile.TemporaryDirectory() as directory:
-            with mock.patch.object(BENCH.subprocess, "run", self.fake_ngspice("loop_newton_failed.log", directory)):
+            with mock.patch.object(BENCH.subprocess, "run", self.fake_ngspice(case("loop_newton_failed.log"))):
                 with self.assertRaisesRegex(BENCH.NoConvergence, "Newton found no operating point"):
                     BENCH.run_deck(directory, "loop", "dcop.raw", "loop_1_63_3.3")
 
     def test_failed_power_up_is_not_a_newton_miss(self):
         with tempfile.TemporaryDirectory() as directory:
-            with mock.patch.object(BENCH.subprocess, "run", self.fake_ngspice("loop_newton_failed.log", directory)):
+            with mock.patch.object(BENCH.subprocess, "run", self.fake_ngspice(case("loop_newton_failed.log"))):
                 with self.assertRaisesRegex(BENCH.BenchError, "the power-up found no operating point") as caught:
                     BENCH.power_up(directory, 63, 1, 3.3, 2e-6)
         self.assertNotIsInstance(caught.exception, BENCH.NoConvergence)
@@ -91,8 +91,7 @@ class Runs(unittest.TestCase):
         with tempfile.TemporaryDirectory() as directory:
             with open(os.path.join(directory, "quiet.log"), "w") as handle:
                 handle.write("Circuit: stability bench\n")
-            with mock.patch.object(BENCH.subprocess, "run", self.fake_ngspice(os.path.join(directory, "quiet.log"),
-                                                                              directory)):
+            with mock.patch.object(BENCH.subprocess, "run", self.fake_ngspice(os.path.join(directory, "quiet.log"))):
                 with self.assertRaisesRegex(BENCH.BenchError, "no dcop.raw written"):
                     BENCH.run_deck(directory, "loop", "dcop.raw", "loop_1_63_3.3")
 
