@@ -121,7 +121,7 @@ You need ngspice, Icarus Verilog (13, whose libvvp ngspice's d_cosim loads), Pyt
     make extract    # hb_core's extraction with parallel devices merged, which the whole-circuit benches simulate
     make crossings  # each block's shortest bench at five crossings of the corners, outside CI, into doc/crossings.md
 
-CI runs `.ci/run`, which installs what is missing, runs `make test`, draws the sequence plot and the datasheet's curves from the runs it has just made (build/sequence.png, build/datasheet/) and prints signoff/pending. On a clean clone with 8 cores and an empty HOME, alone on the machine, `.ci/run` took 3183 s on commit e145bb4 and printed a CPU time of 356.7 minutes (user plus sys), with the stability bench at fifteen corners, and 2915 s and 336.9 minutes on commit 6e7219a, which changed only the stability bench's error path and documents; its figures equal those of commit e145bb4. Runs in earlier sessions, with the stability bench at seven corners, took 1788 to 2252 s and 183.0 to 236.0 minutes, and varied by a quarter between runs of the same commit's content. Every one of these CPU times is over the 150 minutes that a 2-core machine allows within CI's 120 minutes, and every run but the one on commit 5311e8b took longer than the 30-minute aim. Both misses are listed in signoff/pending. The crossings (doc/crossings.md, from `make crossings` on commit 919023d, before the last changes of XRZ and the Miller capacitor, and not run again since) miss 8 figures, each listed there and in signoff/pending.
+CI runs `.ci/run`, which installs what is missing, runs `make test`, draws the sequence plot and the datasheet's curves from the runs it has just made (build/sequence.png, build/datasheet/) and prints signoff/pending. On a clean clone with 8 cores and an empty HOME, alone on the machine, `.ci/run` took 3183 s on commit e145bb4 and printed a CPU time of 356.7 minutes (user plus sys), with the stability bench at fifteen corners, 2915 s and 336.9 minutes on commit 6e7219a and 3191 s and 364.9 minutes on commit f0cb92c, which changed only the stability bench's error handling and documents; their figures equal those of commit e145bb4, and `make sim` in the f0cb92c clone passes with 0 bad pulses. Runs in earlier sessions, with the stability bench at seven corners, took 1788 to 2252 s and 183.0 to 236.0 minutes, and varied by a quarter between runs of the same commit's content. Every one of these CPU times is over the 150 minutes that a 2-core machine allows within CI's 120 minutes, and every run but the one on commit 5311e8b took longer than the 30-minute aim. Both misses are listed in signoff/pending. The crossings (doc/crossings.md, from `make crossings` on commit 919023d, before the last changes of XRZ and the Miller capacitor, and not run again since) miss 8 figures, each listed there and in signoff/pending.
 
 ## Files
 
